@@ -1,0 +1,284 @@
+.. ============================================================================
+.. design_review.rst    review findings, their fixes and tests
+.. ============================================================================
+
+=============================
+jetcml design review findings
+=============================
+
+This table holds every fault found in the design review of the architecture
+and in the second review of the plan (issue 3). Each row gives the failing
+case, the change made to the design, the test or run that will hold it, and
+its state at the first stage of the library. That stage builds the template,
+cml_buf with its bench and characterisation, its LEF and datasheet, the
+signoff configuration and CI. No other part exists yet, so most rows are held
+open by a row of signoff/pending, which CI prints on every run.
+
+The failing cases were found by reading, hand calculation and short probes,
+and their figures are those of the reviews. They have not been repeated in
+this project. A row whose state is not built has no test yet, and nothing
+about its fix has been run. Section numbers in the tables are those of the
+jetcml architecture.
+
+
+1 Design review
+===============
+
+The design review hunted ordinary faults, limit faults and budget faults
+across the whole design. Its nine findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 26 23 15
+
+   * - Id
+     - Failing case
+     - Fix in the design
+     - Test or run that will hold it
+     - State
+   * - R1
+     - A divider clocked by the PRBS gives only 64 irregular edges in 127 ns.
+       Linear resampling onto a 0.5 ns grid reads 0.76 to 0.85 of a pure
+       tone at m = 12 and 0.08 to 0.14 at m = 60, so a correct S(f) fails
+       the agreement and the neighbouring-bin fault cannot change the result.
+     - Tones m = 1 to 10 only. The TIE is resampled onto 0.5 ns with a
+       periodic cubic spline, which reads 0.960 to 1.000 of a pure tone
+       (section 9.2).
+     - pytest case with a pure tone at the real PRBS edge times, in which
+       the FFT and fit values must agree on 10 of 10 tones.
+     - Not built. ``plan:study:supply``
+   * - R2
+     - At a 300 mV swing the PMOS pair of cml_latch_rx sees a source-gate
+       voltage of at most 300 mV and carries about 0.1 uA. It adds
+       capacitance and no negative conductance, and rival C becomes rival A
+       with a heavier load.
+     - cml_latch_rx has a design swing of its own, at which the conducting
+       PMOS carries at least 10% of the tail current at tt and at ss
+       (section 3.3).
+     - Bench row rx.pmos_share_pct on the cml_latch_rx schematic, before
+       layout starts.
+     - Not built. ``jetcml:spec:rx_pmos_share``
+   * - R3
+     - PMOS triode loads with their gates at VSS swing 189 mV at ff and
+       -40 C and 668 mV at ss and 125 C. At the slow corner the data pair
+       of cml_latch_p is driven into triode.
+     - The load gates are driven from VBP, which a replica loop in cml_bias
+       sets. VBP runs on its Metal2 strap at y = 6.72 um (sections 2.1,
+       3.3 and 3.4).
+     - The div_p swing rows at tt and ss, and the VBP settling row of the
+       bias bench (bias.settle_ns).
+     - Not built. ``jetcml:spec:div_p_swing``, ``jetcml:spec:bias_settle``
+   * - R4
+     - On two cores the kit's 7 x 7 Liberty grids, a 2 ps study step and a
+       spec-row fault that re-runs the study would take 98 to 129 minutes,
+       against a CI limit of 60 minutes.
+     - Liberty grids of 5 x 5 and 3 x 3, one ngspice session per table, a
+       fixed 10 ps study step, and sf_neighbour_bin as a command fault on a
+       committed TIE record (sections 5, 7.2 and 10).
+     - The CI time measured on each run and recorded in every closing note,
+       and one whole run on two cores under ``taskset -c 0,1``.
+     - Partly in place. The grids and the one session per table are the
+       rule of the characterisation driver, and CI time is recorded in
+       every closing note. The study step and the sf_neighbour_bin command
+       fault are not built.
+   * - R5
+     - With 8 um pairs and a 12/0.5 um tail, the 230 uA that cml_bias gives
+       at ss leaves the latch tail 0.02 V below vdss at a data crossing.
+     - The latches start from 12 um pairs and a 20/0.3 um tail. The tail
+       must keep 0.1 V of Vds above vdss at a data crossing, at ss, with the
+       current of cml_bias (section 3.2).
+     - The latch headroom row latch_tail_margin, added with the latches,
+       and the slice row slice.tail_margin_mv at ss.
+     - Not built. ``jetcml:spec:slice_tail_margin``
+   * - R6
+     - Stock ORFS on jetcml_site rows inserts sg13g2_buf_1 at the ports
+       (DPL-0036), and the kit fillers and clock-tree buffers cannot be
+       placed.
+     - DONT_BUFFER_PORTS = 1, FILL_CELLS = cml_fill, no kit cell in the
+       block, and no clock tree or repair on CML nets (section 8).
+     - Block test that fails on any sg13g2\_ instance in the final database.
+     - Not built. ``jetcml:routed``
+   * - R7
+     - The platform PDN script with followpins puts VDD on the VSS rail of
+       every MX row and leaves the centre VDD rail without a strap.
+     - Own PDN script with Metal1 stripes, VSS at a pitch of 7.56 um and
+       offset 0, VDD at the same pitch and offset 3.78 um (section 8).
+     - signoff routed check on the block, LVS failing on any short.
+     - Not built. ``jetcml:routed``
+   * - R8
+     - With one Liberty file and CML thresholds at 87.5% of VDD, the output
+       delay of cml2cmos is 63 ps late on rising edges and early on falling
+       edges against the 50% point of the kit gate that it drives.
+     - A separate cml2cmos_CORNER.lib with 50% delay and 20/80% slew
+       thresholds (section 5).
+     - One cml2cmos arc checked by hand against an ngspice waveform, with
+       the output read at 0.6 V.
+     - Not built. ``jetcml:liberty``, ``jetcml:arcs``
+   * - R9
+     - Two cells placed 0.96 um apart leave 0.48 um between their NWell
+       bands, below NW.b (0.62 um).
+     - A one-site cml_fill, built with the routed block and used as
+       FILL_CELLS (sections 2.1 and 8).
+     - signoff drc on the routed block.
+     - Not built. ``jetcml:routed``
+
+
+2 Limits review
+===============
+
+The limits review was run a second time on the fixed design and found the
+three faults below. It did not reach the start-up of cml_bias, the VBP replica
+loop, the sf and fs corners, or the cases where signoff cannot serve the
+design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 26 23 15
+
+   * - Id
+     - Failing case
+     - Fix in the design
+     - Test or run that will hold it
+     - State
+   * - L1
+     - A divider of two exactly mirrored latches, with no reset and no
+       initial condition, can rest at its symmetric point. A run with a tone
+       can also start on the other phase from the run without it, and the
+       edges paired for the TIE are then not the same edges.
+     - Both runs of a divider start from the same 50 mV differential initial
+       condition on the master output. signoff ``start`` is set for every
+       latch and for cml_dff. The TIE step fails when the two runs differ in
+       edge count or in the polarity of the first edge (sections 6 and 9.2).
+     - pytest cases in which the TIE of two records with unequal edge
+       counts, and of two with opposite first polarity, must fail. The
+       study log prints the edge counts.
+     - Not built for the dividers. ``start`` is set for every latch when
+       the latches are built.
+   * - L2
+     - rppd at wcs (about 286 ohm per square) with the 230 uA of cml_bias at
+       ss swings 376 mV. A cell driven by such a neighbour keeps about
+       0.07 V of tail Vds above vdss at a data crossing, below the 0.1 V
+       rule. signoff ``levels`` drive a fixed vdd - 0.3 V and never reach
+       this case.
+     - The headroom rule is judged with the slow-corner swing of the
+       neighbour at the input. Pairs and tail are sized for that case, or
+       the swing is held by a replica (section 3.2).
+     - The latch headroom row latch_tail_margin, and the slice row
+       slice.tail_margin_mv at ss with every cell driven by a cml_buf on
+       cml_bias.
+     - Not built. ``jetcml:spec:slice_tail_margin``
+   * - L3
+     - Liberty delay thresholds at 87.5% of VDD sit at mid-swing only at tt.
+       At ss (1.08 V, 376 mV of swing) the single-ended threshold is 53 mV
+       above mid-swing, worth about 8 ps on a 60 ps edge.
+     - The single-ended crossing is taken as the differential crossing at
+       tt only. Each Liberty file states its offset from mid-swing in a
+       comment (section 5).
+     - One ss arc of cml_buf compared with the differential crossing in
+       ngspice, with the difference recorded in the table of cml_buf.
+     - Not built. ``jetcml:liberty``, ``jetcml:arcs``
+
+
+3 Probe of the S(f) method
+==========================
+
+A probe of the S(f) method on the static divider of the kit found two more
+faults after the design review. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 26 23 15
+
+   * - Id
+     - Failing case
+     - Fix in the design
+     - Test or run that will hold it
+     - State
+   * - P1
+     - A four-parameter sine fit in seconds with a free frequency settled on
+       wrong amplitudes, up to 16% away from the FFT value on every tone and
+       much further when the frequency was bounded without scaling.
+     - The fit works in ns and ps, starts its frequency at the tone, bounds
+       it within 2% and keeps the best of several starting phases
+       (section 9.2).
+     - pytest cases with a pure tone and an interleaved pair at the real
+       edge times, in which the fit must land within 1% and 5%.
+     - Not built. ``plan:study:supply``
+   * - P2
+     - Rising edges of the static divider are about 30% more sensitive than
+       falling edges. The TIE of all edges is then two interleaved
+       sinusoids, and the FFT and fit values differ by up to 4.5% on correct
+       data.
+     - S(f) over all edges is the figure. S(f) for each edge polarity is
+       reported as well at m = 1 to 5 (section 9.2).
+     - pytest case in which both methods must read interleaved amplitudes
+       of 1 and 0.75 as their mean within 5%.
+     - Not built. ``plan:study:supply``
+
+
+4 Second review
+===============
+
+Issue 3 holds a second review of the plan. Its three cases were found by
+reading and hand calculation, and none of them was simulated. S2 and S3 are
+not simulated yet because the supply study and cml2cmos are not built. S1 is
+held by a check on the netlists, and no slice has been simulated. The cases
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 26 23 15
+
+   * - Id
+     - Failing case
+     - Fix in the design
+     - Test or run that will hold it
+     - State
+   * - S1
+     - Each cell bench makes VBN with a diode copy of that cell's tail, so
+       any tail size draws 200 uA on its own bench. In a slice VBN comes
+       from the unit tail device in cml_bias. With a 12/0.5 um tail in
+       cml_buf (W/L of 24) and 20/0.3 um in cml_bias (W/L of 67), cml_buf
+       would draw about 72 uA and swing about 108 mV in a slice, while
+       buf_tail and buf_swing still pass.
+     - One unit tail device is fixed for the library, the unit tail device
+       of the template datasheet. cml_buf and the reference diode of the buf
+       bench use it, and every later cell, the diode of cml_bias and every
+       bench reference diode will use it too. A larger current is made from
+       repeated unit devices.
+     - tests/test_unit_tail.py fails when the tail of any cell or the
+       reference diode of any bench differs from the unit device. A
+       [[fault]] entry plants a cml_buf with another tail size, which must
+       fail that check.
+     - Fixed in this stage.
+   * - S2
+     - The supply study does not say what drives VBP. With a 20 mVpp tone
+       on the VDD of divider p and VBP an ideal source to VSS, the load
+       source-gate voltage moves by the full 20 mV. At about 0.5 V of
+       overdrive the load resistance moves by 4%, about 1 ps peak-to-peak on
+       a 25 ps load delay, which is as large as the whole effect expected of
+       rival A (0.37 ps amplitude). With VBP referred to VDD the term
+       vanishes. The replica loop may take 50 ns to settle, so its bandwidth
+       falls inside the 7.9 to 79 MHz tones and neither ideal source stands
+       for it.
+     - The supply study's description states the rule. Each CML divider is
+       biased from its own extracted cml_bias, with the decoupling of the
+       slice, on the same VDD that carries the tone. The supply current of
+       the bias cell is measured separately.
+     - The supply study at tt and ss, with the bias current reported apart
+       from the divider current.
+     - Not built. ``plan:study:supply_bias``
+   * - S3
+     - The Liberty input threshold of cml2cmos is a voltage that its CML
+       input never crosses. At tt the input moves between 0.90 and 1.20 V,
+       and a 50% threshold is 0.6 V. Driving the inputs rail to rail to get
+       a crossing makes the pair switch at a 0.6 V common mode with its tail
+       starved. In timing analysis the delay of the CML driver then ends at
+       87.5% of VDD and that of cml2cmos starts at 50%, which leaves a gap
+       or a false correction of opposite sign on rising and falling edges.
+     - The cml2cmos description states the rule. Its input delay thresholds
+       sit at the middle of the CML swing at each corner and its output
+       thresholds at 50%, and it is characterised with CML input levels.
+     - cml2cmos characterisation at tt and ss with CML input levels, and
+       the hand check of one arc against ngspice given for R8.
+     - Not built. ``plan:cell:cml2cmos``
