@@ -7,7 +7,7 @@
 vdd     vdd     0       {vdd}
 vdut    vdut    0       {vdd}
 iref    vdd     vbn     200u
-xmref   vbn     vbn     0       0       sg13_lv_nmos w=16u l=0.2u ng=10
+xmref   vbn     vbn     0       0       sg13_lv_nmos w=15u l=0.5u ng=10
 vbp     vbp     0       {vdd - 0.5}
 
 * ideal CML source, differential clock at freq

@@ -8,11 +8,11 @@ include Jetcml
 
 # ------------------------------------------------------------------ sizes
 SITES       = 21
-PAIR_W      = 1.5      # per finger
+PAIR_W      = 1.35     # per finger
 PAIR_L      = 0.13
 PAIR_NG     = 4
 LOAD_W      = 0.5
-LOAD_L      = 3.0
+LOAD_L      = 3.1
 TAIL_W      = UNIT_TAIL["w"]
 TAIL_L      = UNIT_TAIL["l"]
 TAIL_NG     = UNIT_TAIL["ng"]
@@ -28,10 +28,10 @@ TAIL_H      = TAIL_W / TAIL_NG
 LOAD_Y      = 4.35
 POLY_BUS    = [5.25, 5.38]     # Sal.d from the load SalBlock
 DRAIN_BUS   = [4.93, 5.19]
-SOURCE_BUS  = [6.00, 6.30]
+SOURCE_BUS  = [5.80, 6.00]
 TAIL_BUS    = [2.16, 2.42]
-TAIL_POLY   = [2.16, 2.38]
-INPUT_PIN_TOP = 5.80
+TAIL_POLY   = [0.22, 0.35]     # Gat.d from the ptap strip
+INPUT_PIN_TOP = 5.55
 INPUT_PIN_BOTTOM = 4.95
 
 cell = Cell.new("cml_buf", SITES)
@@ -98,7 +98,7 @@ end
 sources = (0..2 * PAIR_NG).step(2).map { |k| region_centre(pair_x, pair_pitch, k) }
 sources.each { |x| cell.via1(x, (SOURCE_BUS[0] + SOURCE_BUS[1]) / 2.0, metal2: false) }
 cell.box(:metal2, sources.first - 0.145, SOURCE_BUS[0], sources.last + 0.145, SOURCE_BUS[1])
-cell.box(:metal2, centre - 0.145, (TAIL_BUS[0] + TAIL_BUS[1]) / 2.0 - 0.145, centre + 0.145, SOURCE_BUS[1])
+cell.box(:metal2, centre - 0.10, (TAIL_BUS[0] + TAIL_BUS[1]) / 2.0, centre + 0.10, SOURCE_BUS[1])
 cell.via1(centre, (TAIL_BUS[0] + TAIL_BUS[1]) / 2.0, metal1: false)
 
 # ------------------------------------------------------------------ tail
@@ -112,11 +112,12 @@ tail_sources.each do |x|
   cell.centred_box(:metal1, x, TAIL_Y / 2.0, STRAP, TAIL_Y)
 end
 
-# gate comb on top, contact at the left end, down to the VBN strap
+# gate comb below the fingers, contact at the left end, up to the VBN strap
 tail_gate_x = tail_x - 0.28
-cell.box(:gatpoly, tail_gate_x - 0.15, TAIL_POLY[0], tail_x + tail_span - 0.30, TAIL_POLY[1])
-cell.gate_contact(tail_gate_x, 2.27)
-cell.box(:metal1, tail_gate_x - 0.13, VBN_Y - 0.15, tail_gate_x + 0.13, 2.35)
+last_tail_gate = tail_x + 0.34 + (TAIL_NG - 1) * tail_pitch + TAIL_L
+cell.box(:gatpoly, tail_gate_x - 0.15, TAIL_POLY[0], last_tail_gate, TAIL_POLY[1])
+cell.gate_contact(tail_gate_x, 0.48)
+cell.box(:metal1, tail_gate_x - 0.13, 0.40, tail_gate_x + 0.13, VBN_Y)
 cell.via1(tail_gate_x, VBN_Y, metal2: false)
 
 # ------------------------------------------------------------------ pins

@@ -1,0 +1,273 @@
+# ==============================================================================
+# __init__.py    ngspice characterisation of extracted cells
+# ==============================================================================
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+MODELS = Path("ihp-sg13g2/libs.tech/ngspice/models")
+SPICEINIT = Path("ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+TIMEOUT_S = 1800
+
+# ------------------------------------------------------------------ corners
+# tt and ss come from the locked limits; the rest are for `make corners`.
+EXTRA_CORNERS = {
+    "ff": {"process": "ff", "vdd": 1.32, "temp": -40, "res": "bcs", "cap": "bcs"},
+    "sf": {"process": "sf", "vdd": 1.20, "temp": 25,  "res": "typ", "cap": "typ"},
+    "fs": {"process": "fs", "vdd": 1.20, "temp": 25,  "res": "typ", "cap": "typ"},
+}
+
+# ------------------------------------------------------------------ toggle search
+TOGGLE_LOW_GHZ  = 1.0
+TOGGLE_HIGH_GHZ = 32.0
+TOGGLE_STEPS    = 8
+TOGGLE_SWING_MV = 200.0
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
+STEP = re.compile(r"^\s*toggle_step\s+(\S+)\s+(\S+)\s*$")
+
+
+class CharError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+
+def load_corners(limits_path):
+    path = Path(limits_path)
+    if not path.is_file():
+        raise CharError(f"limits file {path} is missing")
+    try:
+        limits = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharError(f"limits file {path} is garbled: {error}") from None
+    if limits.get("kit") != KIT:
+        raise CharError(f"kit {limits.get('kit')!r} is not {KIT}")
+    corners = {}
+    for entry in limits.get("corner", []):
+        corners[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                        float(entry["temp"]), entry.get("res", "typ"),
+                                        entry.get("cap", "typ"))
+    if not corners:
+        raise CharError(f"limits file {path} names no corner")
+    for name, entry in EXTRA_CORNERS.items():
+        corners.setdefault(name, Corner(name, **entry))
+    return corners
+
+
+def select_corners(corners, names):
+    unknown = [name for name in names if name not in corners]
+    if unknown:
+        raise CharError(f"unknown corner {', '.join(unknown)}")
+    return [corners[name] for name in names]
+
+
+# ------------------------------------------------------------------ decks
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / MODELS).is_dir():
+        raise CharError("PDK_ROOT does not hold the ihp-sg13g2 ngspice models")
+    return Path(root)
+
+
+def bench_body(bench_path):
+    path = Path(bench_path)
+    if not path.is_file():
+        raise CharError(f"bench {path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise CharError(f"bench {path} has no title line")
+    return "\n".join(lines[1:]) + "\n"
+
+
+def deck_text(corner, netlist, bench_path, title=None):
+    models = pdk_root() / MODELS
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CharError(f"netlist {netlist} is missing")
+    header = [
+        f"* {title or Path(bench_path).stem} at {corner.name}",
+        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
+        f".lib {models}/cornerRES.lib res_{corner.res}",
+        f".lib {models}/cornerCAP.lib cap_{corner.cap}",
+        f".temp {corner.temp:g}",
+        f".param vdd = {corner.vdd:g}",
+        f".include {netlist.resolve()}",
+    ]
+    return "\n".join(header) + "\n" + bench_body(bench_path)
+
+
+def run_deck(text, workdir, timeout=TIMEOUT_S):
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    root = pdk_root()
+    shutil.copy(root / SPICEINIT, workdir / ".spiceinit")
+    (workdir / "deck.sp").write_text(text)
+    env = dict(os.environ, PDK_ROOT=str(root), PDK=KIT, OMP_NUM_THREADS="1")
+    if shutil.which("ngspice") is None:
+        raise CharError("ngspice is not on PATH")
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, env=env,
+                              capture_output=True, text=True, errors="replace", timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise CharError(f"ngspice timed out after {timeout} s in {workdir}") from None
+    log = (done.stdout + done.stderr).replace("\r", "\n")
+    (workdir / "ngspice.log").write_text(log)
+    if done.returncode != 0:
+        raise CharError(f"ngspice exited {done.returncode} in {workdir}")
+    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+    if errors:
+        raise CharError(f"ngspice reported {errors[0].strip()!r} in {workdir}")
+    return log
+
+
+# ------------------------------------------------------------------ results
+def parse_figures(log, names):
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        if name in found:
+            raise CharError(f"figure {name} is printed twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise CharError(f"figure {name} is garbled: {text!r}") from None
+        if not math.isfinite(value):
+            raise CharError(f"figure {name} is not finite: {text!r}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CharError(f"figure {', '.join(missing)} is missing")
+    return found
+
+
+def parse_steps(log):
+    steps = []
+    for line in log.splitlines():
+        match = STEP.match(line)
+        if match:
+            try:
+                steps.append((float(match.group(1)) / 1e9, float(match.group(2))))
+            except ValueError:
+                raise CharError(f"toggle step is garbled: {line.strip()!r}") from None
+    return steps
+
+
+def check_bisection(steps, reported_ghz, low=TOGGLE_LOW_GHZ, high=TOGGLE_HIGH_GHZ,
+                    count=TOGGLE_STEPS, threshold=TOGGLE_SWING_MV):
+    """Replay the bench's search and return the rate it must have found."""
+    if len(steps) != count:
+        raise CharError(f"toggle search took {len(steps)} steps, not {count}")
+    for frequency, swing in steps:
+        middle = (low + high) / 2
+        if not math.isclose(frequency, middle, rel_tol=1e-4):
+            raise CharError(f"toggle step at {frequency:g} GHz is not the midpoint {middle:g} GHz")
+        if swing >= threshold:
+            low = middle
+        else:
+            high = middle
+    if not math.isclose(reported_ghz, low, rel_tol=1e-4):
+        raise CharError(f"toggle rate {reported_ghz:g} GHz does not follow from its steps ({low:g} GHz)")
+    return low
+
+
+# ------------------------------------------------------------------ tables
+def characterise(netlist, bench_path, corners, names, workroot, workers=None):
+    workroot = Path(workroot)
+    workers = max(1, min(len(corners), workers or os.cpu_count() or 1))
+
+    def one(corner):
+        log = run_deck(deck_text(corner, netlist, bench_path), workroot / corner.name)
+        figures = parse_figures(log, names)
+        if "toggle_ghz" in figures:
+            check_bisection(parse_steps(log), figures["toggle_ghz"])
+        return figures
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(one, corners))
+    return dict(zip([corner.name for corner in corners], results))
+
+
+def current_run():
+    """Short commit of the tree, with + when it holds uncommitted changes."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        raise CharError("the run cannot be named: git gives no commit") from None
+    return commit + ("+" if dirty else "")
+
+
+def write_table(path, source, corners, names, results, run):
+    """Write the rows of these corners, keeping rows of other corners already there."""
+    columns = ["corner", "process", "vdd_v", "temp_c"] + list(names) + ["run"]
+    rows = {}
+    path = Path(path)
+    if path.is_file():
+        old_columns, old_rows = read_table(path)
+        if old_columns == columns:
+            rows = {name: [str(row[column]) if not isinstance(row[column], float)
+                           else f"{row[column]:.4g}" for column in columns]
+                    for name, row in old_rows.items()}
+    for corner in corners:
+        if corner.name not in results:
+            raise CharError(f"corner {corner.name} has no results")
+        figures = results[corner.name]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise CharError(f"corner {corner.name} lacks {', '.join(missing)}")
+        row = [corner.name, corner.process, f"{corner.vdd:g}", f"{corner.temp:g}"]
+        row += [f"{figures[name]:.4g}" for name in names] + [run]
+        rows[corner.name] = row
+    order = ["tt", "ss", "ff", "sf", "fs"]
+    names_sorted = sorted(rows, key=lambda name: (order.index(name) if name in order else len(order), name))
+    lines = [f"# generated by jetcml/char from {source}, do not edit", ",".join(columns)]
+    lines += [",".join(rows[name]) for name in names_sorted]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"table {path} is missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("# generated by jetcml/char"):
+        raise CharError(f"table {path} is garbled")
+    columns = lines[1].split(",")
+    if columns[:4] != ["corner", "process", "vdd_v", "temp_c"] or columns[-1] != "run":
+        raise CharError(f"table {path} has garbled columns")
+    rows = {}
+    for line in lines[2:]:
+        cells = line.split(",")
+        if len(cells) != len(columns):
+            raise CharError(f"table {path} has a garbled row: {line!r}")
+        row = dict(zip(columns, cells))
+        for name in columns[2:-1]:
+            try:
+                row[name] = float(row[name])
+            except ValueError:
+                raise CharError(f"table {path} has a garbled value in {name}: {row[name]!r}") from None
+        rows[row["corner"]] = row
+    return columns, rows
