@@ -117,7 +117,10 @@ def run_deck(text, workdir, timeout=TIMEOUT_S):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     root = pdk_root()
-    shutil.copy(root / SPICEINIT, workdir / ".spiceinit")
+    # ngspice starts a second thread of its own unless told, and several runs
+    # side by side then spin against each other
+    init = "set num_threads=1\n" + (root / SPICEINIT).read_text()
+    (workdir / ".spiceinit").write_text(init)
     (workdir / "deck.sp").write_text(text)
     env = dict(os.environ, PDK_ROOT=str(root), PDK=KIT, OMP_NUM_THREADS="1")
     if shutil.which("ngspice") is None:
