@@ -1,0 +1,49 @@
+# jetcml
+
+jetcml is a differential current-mode logic (CML) cell library for IHP SG13G2 at 1.2 V. The
+kit's sg13g2_stdcell has no differential cells, so a divider or retimer next to an LNA is
+otherwise built from static CMOS, which dumps its switching current on a shared rail. jetcml
+gives designers CML cells that are drawn, extracted and characterised from source, and a study
+of rival latch topologies judged on what they do to the supply.
+
+## 1. Cells
+
+The table lists the cells built so far. Their datasheets are in `doc/datasheets/`, the row
+template is described in `doc/template.rst`, and what is not built or not met yet is listed in
+`signoff/pending`.
+
+| cell    | function                                         | size            |
+|---------|--------------------------------------------------|-----------------|
+| cml_buf | differential buffer, rppd loads, unit tail       | 21 sites, 10.08 x 7.56 um |
+
+## 2. Tools
+
+The flow needs the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice, GNU make,
+Python 3.11 with the packages pinned in `pyproject.toml`, and `signoff`, the sign-off command of
+the project's machines. `signoff` judges every layout, netlist and figure; the project writes no
+check of its own for what it judges. Only a run whose last line is `SIGNOFF PASS` is signed off.
+A run that ends `SIGNOFF OPEN` has every failure on the pending list.
+
+## 3. Commands
+
+On a fresh machine two commands do all the set-up and work:
+
+    make all     # layouts, LEF, extraction, tables, datasheets and signoff run signoff/jetcml.toml
+    make test    # all of the above, then the pytest suite and the cross-checks of the tables
+
+`bash .ci/run` installs the packages that the flow uses and then runs `make test`.
+`make corners` adds the ff, sf and fs rows to the tables, and `make views` copies the rebuilt
+LEF, tables and datasheets into the committed folders.
+
+## 4. Layout of the repository
+
+| path          | contents                                              |
+|---------------|-------------------------------------------------------|
+| cells/CELL/   | schematic (CDL), layout source (KLayout Ruby), Verilog |
+| template/     | row template shared by every layout                    |
+| jetcml/       | LEF writer, characterisation, checks, datasheets       |
+| benches/      | ngspice testbenches of the specification rows          |
+| lef/, tables/ | committed generated views                              |
+| signoff/      | sign-off configuration, locked limits, pending list    |
+| tests/        | pytest suite, test inputs, fault patches               |
+| doc/          | template and design review tables, datasheets          |
