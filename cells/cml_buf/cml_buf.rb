@@ -22,7 +22,7 @@ TAIL_NG     = UNIT_TAIL["ng"]
 # rail and the tail in the lower band next to the VBN strap.
 REGION      = 0.30     # source or drain diffusion of a PCell finger
 STRAP       = 0.16     # PCell Metal1 strap inside a diffusion
-PAIR_Y      = 5.56     # NW.c from the NWell band
+PAIR_Y      = 5.56     # NW.d from the NWell band
 TAIL_Y      = 0.48     # pSD.j from the ptap strip
 TAIL_H      = TAIL_W / TAIL_NG
 LOAD_Y      = 4.35
