@@ -221,8 +221,9 @@ faults after the design review. They are listed below.
 
 Issue 3 holds a second review of the plan. Its three cases were found by
 reading and hand calculation, and none of them was simulated. S2 and S3 are
-not simulated yet because the supply study and cml2cmos are not built. S1 is
-held by a check on the netlists, and no slice has been simulated. The cases
+not simulated yet because the supply study and cml2cmos are not built. S1 was shown by
+one schematic run, and it is held by a check on the netlists. No slice has
+been simulated. The cases
 are listed below.
 
 .. list-table::
@@ -250,7 +251,11 @@ are listed below.
        reference diode of any bench differs from the unit device. A
        [[fault]] entry plants a cml_buf with another tail size, which must
        fail that check.
-     - Fixed in this stage.
+     - Fixed in this stage. A schematic run of the buf bench at tt showed
+       the case: with a 12/0.5 um tail in 8 fingers in cml_buf and VBN from
+       a 20/0.3 um diode, cml_buf drew 119 uA and swung 207 mV, against
+       193 uA and 361 mV with the unit device in both places (run at commit
+       eb7129f, corner tt).
    * - S2
      - The supply study does not say what drives VBP. With a 20 mVpp tone
        on the VDD of divider p and VBP an ideal source to VSS, the load
