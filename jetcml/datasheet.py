@@ -1,0 +1,594 @@
+# ==============================================================================
+# datasheet.py    one reStructuredText page per cell
+# ==============================================================================
+
+import argparse
+import json
+import math
+import re
+import sys
+import textwrap
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+from jetcml import char
+from jetcml.char import CharError
+
+TEMPLATE    = Path(__file__).parent / "templates" / "datasheet.rst"
+LIMITS      = "signoff/jetcml.limits.toml"
+REPORT      = "build/signoff/jetcml/report.json"
+OUT_DIR     = "doc/datasheets"
+WORK_DIR    = "build/transfer"
+SITE_UM     = 0.48
+
+# ------------------------------------------------------------------ plot
+# The sweep is set by the dc line of the transfer bench. These numbers only
+# check what ngspice wrote, so a changed bench fails instead of plotting wrong.
+PLOT_INCHES = (6.4, 4.0)
+PLOT_DPI    = 100
+SWEEP_FROM  = -0.3
+SWEEP_TO    = 0.3
+SWEEP_STEP  = 0.005
+
+# ------------------------------------------------------------------ table columns
+CORNER_COLUMNS = {
+    "corner":  ("Corner", None),
+    "process": ("Process", None),
+    "vdd_v":   ("VDD", "V"),
+    "temp_c":  ("Temperature", "°C"),
+}
+FIGURES = {
+    "swing_mv":   ("Single-ended swing", "mV"),
+    "tail_ua":    ("Tail current", "uA"),
+    "gain_vv":    ("Differential gain", "V/V"),
+    "delay_ps":   ("Delay", "ps"),
+    "toggle_ghz": ("Maximum toggle rate", "GHz"),
+}
+
+# ------------------------------------------------------------------ sign-off checks
+CELL_CHECKS    = ("drc", "lvs", "lef", "logic", "original")
+LIBRARY_CHECKS = ("abutment",)
+
+# ------------------------------------------------------------------ schematic
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+LENGTH = re.compile(r"^([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)$", re.IGNORECASE)
+
+
+class DatasheetError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Cell:
+    summary: str
+    function: str
+    bench: str
+    needs: tuple
+    pins: dict
+    transfer_bench: str
+    transfer_setup: str
+
+
+@dataclass(frozen=True)
+class Transfer:
+    image: str
+    corner: char.Corner
+    bench: str
+    netlist: str
+    run: str
+
+
+# ------------------------------------------------------------------ cells
+CELLS = {
+    "cml_buf": Cell(
+        summary="differential CML buffer",
+        function=("Differential CML buffer. A pair of sg13_lv_nmos devices steers the "
+                  "current of one unit tail device into two rppd loads, so Y follows A "
+                  "and Y_N follows A_N."),
+        bench="buf",
+        needs=("swing_mv", "tail_ua", "delay_ps", "toggle_ghz"),
+        pins={
+            "A":   "True data input.",
+            "A_N": "Complement data input.",
+            "Y":   "True output, follows A.",
+            "Y_N": "Complement output, follows A_N.",
+            "VBN": "Gate bias of the unit tail device.",
+            "VBP": "PMOS load bias strap, runs through the cell and is not used by it.",
+            "VDD": "Supply of the loads.",
+            "VSS": "Ground of the tail device and substrate.",
+        },
+        transfer_bench="benches/buf_transfer.sp",
+        transfer_setup=("Both inputs sit at a common mode of VDD - 0.15 V, VBN comes from a "
+                        "200 uA reference into a copy of the tail device, and the outputs "
+                        "are unloaded."),
+    ),
+}
+
+
+def cell_entry(cell):
+    if cell not in CELLS:
+        raise DatasheetError(f"cell {cell} has no datasheet entry")
+    return CELLS[cell]
+
+
+# ------------------------------------------------------------------ schematic
+def cdl_lines(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"schematic {path} is missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subckt_body(path, cell):
+    lines = cdl_lines(path)
+    start = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].upper() == ".SUBCKT" and words[1] == cell:
+            start = index
+            break
+    if start is None:
+        raise DatasheetError(f"schematic {path} has no .SUBCKT {cell}")
+    for end in range(start + 1, len(lines)):
+        if lines[end].upper().startswith(".ENDS"):
+            return lines[start].split()[2:], lines[start + 1:end]
+    raise DatasheetError(f"schematic {path} has no .ENDS for {cell}")
+
+
+def schematic_ports(path, cell):
+    """Ports of the cell in .SUBCKT order with their PININFO direction letter."""
+    ports, body = subckt_body(path, cell)
+    directions = {}
+    for line in body:
+        if line.upper().startswith("*.PININFO"):
+            for word in line.split()[1:]:
+                name, _, letter = word.partition(":")
+                directions[name] = letter.upper()
+    missing = [port for port in ports if port not in directions]
+    if missing:
+        raise DatasheetError(f"schematic {path} gives no PININFO for {', '.join(missing)}")
+    unknown = sorted({directions[port] for port in ports} - set(DIRECTIONS))
+    if unknown:
+        raise DatasheetError(f"schematic {path} has the unknown direction {', '.join(unknown)}")
+    return [(port, directions[port]) for port in ports]
+
+
+def length_um(text, where):
+    match = LENGTH.match(text)
+    if not match:
+        raise DatasheetError(f"{where} has a garbled size {text!r}")
+    return round(float(match.group(1)) * SCALE[match.group(2).lower()] * 1e6, 6)
+
+
+def schematic_devices(path, cell):
+    _, body = subckt_body(path, cell)
+    devices = []
+    for line in body:
+        if not line or line[0] in "*.$":
+            continue
+        words = line.split()
+        plain = [word for word in words if "=" not in word]
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        if len(plain) < 3:
+            raise DatasheetError(f"schematic {path} has a garbled device line {line!r}")
+        name, nodes, model = plain[0], plain[1:-1], plain[-1]
+        for key in ("w", "l"):
+            if key not in params:
+                raise DatasheetError(f"device {name} in {path} has no {key}")
+        where = f"device {name} in {path}"
+        fingers = params.get("ng", "1")
+        if not fingers.isdigit():
+            raise DatasheetError(f"{where} has a garbled finger count {fingers!r}")
+        devices.append({"name": name, "nodes": nodes, "model": model,
+                        "w": length_um(params["w"], where), "l": length_um(params["l"], where),
+                        "fingers": int(fingers)})
+    if not devices:
+        raise DatasheetError(f"schematic {path} has no device in {cell}")
+    return devices
+
+
+# ------------------------------------------------------------------ abstract
+def lef_macro(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"abstract {path} is missing")
+    match = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$",
+                      path.read_text(), re.MULTILINE | re.DOTALL)
+    if not match:
+        raise DatasheetError(f"abstract {path} has no MACRO {cell}")
+    return match.group(1)
+
+
+def lef_size(path, cell):
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", lef_macro(path, cell),
+                      re.MULTILINE)
+    if not match:
+        raise DatasheetError(f"abstract {path} gives no SIZE for {cell}")
+    return float(match.group(1)), float(match.group(2))
+
+
+def lef_pins(path, cell):
+    pins = {}
+    blocks = re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", lef_macro(path, cell),
+                         re.MULTILINE | re.DOTALL)
+    for block in blocks:
+        name, text = block.groups()
+        direction = re.search(r"^\s*DIRECTION\s+(\S+)\s*;", text, re.MULTILINE)
+        use = re.search(r"^\s*USE\s+(\S+)\s*;", text, re.MULTILINE)
+        if not direction or not use:
+            raise DatasheetError(f"pin {name} in {path} lacks a DIRECTION or USE")
+        pins[name] = (direction.group(1).upper(), use.group(1).upper())
+    return pins
+
+
+def ports(cell, cdl_path, lef_path):
+    entry = cell_entry(cell)
+    schematic = schematic_ports(cdl_path, cell)
+    abstract = lef_pins(lef_path, cell)
+    names = [name for name, _ in schematic]
+    if set(names) != set(abstract):
+        raise DatasheetError(f"pins of {lef_path} ({', '.join(sorted(abstract))}) are not the "
+                             f"ports of {cdl_path} ({', '.join(sorted(names))})")
+    rows = []
+    for name, letter in schematic:
+        direction, use = abstract[name]
+        if DIRECTIONS[letter] != direction:
+            raise DatasheetError(f"pin {name} is {direction} in {lef_path} but {letter} "
+                                 f"in {cdl_path}")
+        if name not in entry.pins:
+            raise DatasheetError(f"pin {name} of {cell} has no description")
+        rows.append({"name": name, "direction": direction.lower(), "use": use.lower(),
+                     "about": entry.pins[name]})
+    return rows
+
+
+# ------------------------------------------------------------------ characterisation
+def table(cell, path):
+    try:
+        columns, rows = char.read_table(path)
+    except CharError as error:
+        raise DatasheetError(str(error)) from None
+    known = set(CORNER_COLUMNS) | set(FIGURES) | {"run"}
+    unknown = [column for column in columns if column not in known]
+    if unknown:
+        raise DatasheetError(f"table {path} has the unknown column {', '.join(unknown)}")
+    missing = [name for name in cell_entry(cell).needs if name not in columns]
+    if missing:
+        raise DatasheetError(f"table {path} lacks {', '.join(missing)}")
+    first = Path(path).read_text().splitlines()[0]
+    source = re.match(r"# generated by jetcml/char from (.+?)(, do not edit.*)?$", first)
+    if not source:
+        raise DatasheetError(f"table {path} does not name its source")
+    return columns, rows, source.group(1)
+
+
+# ------------------------------------------------------------------ sign-off report
+def report(cell, path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"sign-off report {path} is missing")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"sign-off report {path} is garbled: {error}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("figures"), dict) \
+            or not isinstance(data.get("checks"), dict):
+        raise DatasheetError(f"sign-off report {path} has no figures or checks")
+    area = data["figures"].get(f"{cell}.area_um2")
+    if isinstance(area, bool) or not isinstance(area, (int, float)) or not area > 0:
+        raise DatasheetError(f"sign-off report {path} gives no {cell}.area_um2")
+    return data
+
+
+def signoff_items(cell, data, path):
+    rows = []
+    for check in CELL_CHECKS + LIBRARY_CHECKS:
+        if check not in data["checks"]:
+            raise DatasheetError(f"sign-off report {path} has no {check} check")
+        items = data["checks"][check].get("items", [])
+        if not all(isinstance(item, dict) and isinstance(item.get("name"), str) for item in items):
+            raise DatasheetError(f"sign-off report {path} has a garbled {check} item")
+        if check in CELL_CHECKS:
+            items = [item for item in items
+                     if item["name"] == cell or item["name"].startswith(cell + "/")]
+        if not items:
+            raise DatasheetError(f"sign-off report {path} has no {check} item for {cell}")
+        for item in items:
+            if not item.get("status"):
+                raise DatasheetError(f"item {item['name']} of {check} in {path} has no status")
+            rows.append({"check": check, "name": item["name"], "status": item["status"],
+                         "text": item.get("text", "")})
+    return rows
+
+
+def spec_rows(cell, limits_path, data, report_path):
+    path = Path(limits_path)
+    if not path.is_file():
+        raise DatasheetError(f"limits file {path} is missing")
+    try:
+        limits = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"limits file {path} is garbled: {error}") from None
+    bench = cell_entry(cell).bench
+    rows = []
+    for spec in limits.get("spec", []):
+        bench_name, _, figure = spec.get("figure", "").partition(".")
+        if bench_name != bench:
+            continue
+        name = spec["name"]
+        if figure not in FIGURES:
+            raise DatasheetError(f"spec row {name} has the unknown figure {spec['figure']}")
+        if "min" not in spec and "max" not in spec:
+            raise DatasheetError(f"spec row {name} has no limit")
+        key = f"spec.{name}"
+        value = data["figures"].get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise DatasheetError(f"sign-off report {report_path} gives no {key}")
+        low, high = spec.get("min", -math.inf), spec.get("max", math.inf)
+        rows.append({"name": name, "figure": spec["figure"], "about": spec.get("about", ""),
+                     "min": spec.get("min"), "max": spec.get("max"), "unit": spec.get("unit", ""),
+                     "value": value, "met": low <= value <= high,
+                     "stretch": bool(spec.get("stretch", False))})
+    if not rows:
+        raise DatasheetError(f"limits file {path} has no spec row of bench {bench}")
+    return rows
+
+
+# ------------------------------------------------------------------ transfer curve
+def transfer_points(cell, workdir, limits=LIMITS, netlist=None, corner="tt"):
+    """Differential DC sweep of the extracted cell, as (input, output) pairs in volts."""
+    entry = cell_entry(cell)
+    netlist = netlist or f"build/extracted/{cell}.spice"
+    workdir = Path(workdir)
+    try:
+        chosen = char.load_corners(limits)[corner]
+        deck = char.deck_text(chosen, netlist, entry.transfer_bench, f"{cell} transfer")
+        char.run_deck(deck, workdir)
+    except CharError as error:
+        raise DatasheetError(str(error)) from None
+    except KeyError:
+        raise DatasheetError(f"limits file {limits} has no corner {corner}") from None
+
+    output = workdir / "transfer.txt"
+    if not output.is_file():
+        raise DatasheetError(f"ngspice wrote no {output}")
+    points = []
+    for line in output.read_text().splitlines():
+        words = line.split()
+        try:
+            pair = (float(words[0]), float(words[1]))
+        except (IndexError, ValueError):
+            raise DatasheetError(f"{output} has a garbled line {line!r}") from None
+        if not all(math.isfinite(value) for value in pair):
+            raise DatasheetError(f"{output} has a value that is not finite: {line!r}")
+        points.append(pair)
+
+    count = round((SWEEP_TO - SWEEP_FROM) / SWEEP_STEP) + 1
+    if len(points) != count or not math.isclose(points[0][0], SWEEP_FROM, abs_tol=1e-9) \
+            or not math.isclose(points[-1][0], SWEEP_TO, abs_tol=1e-9):
+        raise DatasheetError(f"{output} does not hold the sweep from {SWEEP_FROM:g} V "
+                             f"to {SWEEP_TO:g} V in {count} points")
+    return chosen, points
+
+
+def plot_transfer(points, image):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    image = Path(image)
+    image.parent.mkdir(parents=True, exist_ok=True)
+    figure, axes = pyplot.subplots(figsize=PLOT_INCHES)
+    axes.plot([x for x, _ in points], [y for _, y in points], color="tab:blue", linewidth=1.8)
+    axes.axhline(0, color="0.6", linewidth=0.8)
+    axes.axvline(0, color="0.6", linewidth=0.8)
+    axes.set_xlim(SWEEP_FROM, SWEEP_TO)
+    axes.set_xlabel("Differential input A - A_N (V)")
+    axes.set_ylabel("Differential output Y - Y_N (V)")
+    axes.grid(True, color="0.9")
+    figure.tight_layout()
+    # Software and the creation date would change the PNG on every run
+    figure.savefig(image, dpi=PLOT_DPI, metadata={"Software": None})
+    pyplot.close(figure)
+
+
+def draw_transfer(cell, image, workdir=None, limits=LIMITS, netlist=None):
+    netlist = netlist or f"build/extracted/{cell}.spice"
+    corner, points = transfer_points(cell, workdir or Path(WORK_DIR) / cell, limits, netlist)
+    plot_transfer(points, image)
+    try:
+        run = char.current_run()
+    except CharError as error:
+        raise DatasheetError(str(error)) from None
+    return Transfer(Path(image).name, corner, cell_entry(cell).transfer_bench, netlist, run)
+
+
+# ------------------------------------------------------------------ reStructuredText
+def escape(text):
+    text = re.sub(r"([\\*`|])", r"\\\1", str(text))
+    # only an underscore at the edge of a word is markup
+    return re.sub(r"(?<![\w\\])_|_(?!\w)", r"\\_", text)
+
+
+def list_table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(width) for width in widths))
+    lines.append("")
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines)
+
+
+def heading(label, unit):
+    return f"{label} ({unit})" if unit else label
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row["unit"] else ""
+    if row["min"] is not None and row["max"] is not None:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if row["min"] is not None:
+        return f"at least {row['min']:g}{unit}"
+    return f"at most {row['max']:g}{unit}"
+
+
+def ports_table(rows):
+    body = [[f"``{row['name']}``", row["direction"], row["use"], escape(row["about"])]
+            for row in rows]
+    return list_table(["Pin", "Direction", "Use", "Description"], body, [10, 12, 10, 68])
+
+
+def devices_table(devices):
+    body = [[f"``{device['name']}``", f"``{' '.join(device['nodes'])}``",
+             f"``{device['model']}``", f"{device['w']:g}", f"{device['l']:g}",
+             str(device["fingers"])] for device in devices]
+    header = ["Device", "Nodes", "Model", "W (um)", "L (um)", "Fingers"]
+    return list_table(header, body, [10, 30, 20, 12, 12, 12])
+
+
+def layout_table(cell, size, area, lef_path, run):
+    width, height = size
+    sites = width / SITE_UM
+    if not math.isclose(sites, round(sites), abs_tol=1e-6):
+        raise DatasheetError(f"width {width:g} um of {cell} is not a whole number of sites")
+    lef = f"``{lef_path}``"
+    body = [
+        ["Width", f"{width:g} um", lef],
+        ["Height", f"{height:g} um", lef],
+        ["Sites", f"{round(sites)} of {SITE_UM:g} um", lef],
+        ["Area", f"{area:g} um²", f"LVS of signoff run {escape(run)}"],
+    ]
+    return list_table(["Quantity", "Value", "Source"], body, [20, 30, 50])
+
+
+def corners_table(columns, rows):
+    labels = {**CORNER_COLUMNS, **FIGURES, "run": ("Run", None)}
+    header = [heading(*labels[column]) for column in columns]
+    body = []
+    for row in rows.values():
+        cells = []
+        for column in columns:
+            value = row[column]
+            cells.append(f"{value:g}" if isinstance(value, float) else escape(value))
+        body.append(cells)
+    return list_table(header, body)
+
+
+def spec_table(rows):
+    body = []
+    for row in rows:
+        name = f"``{row['name']}``" + (" (target)" if row["stretch"] else "")
+        value = f"{row['value']:.4g}" + (f" {row['unit']}" if row["unit"] else "")
+        body.append([name, f"``{row['figure']}``", escape(row["about"]), limit_text(row),
+                     value, "met" if row["met"] else "missed"])
+    header = ["Row", "Figure", "Description", "Limit", "Value", "State"]
+    return list_table(header, body, [18, 16, 30, 14, 12, 10])
+
+
+def signoff_table(rows):
+    body = [[row["check"], f"``{row['name']}``", row["status"], escape(row["text"])]
+            for row in rows]
+    return list_table(["Check", "Item", "State", "Detail"], body, [12, 28, 10, 50])
+
+
+def render(cell, transfer, root=".", table_path=None, report_path=REPORT, limits=LIMITS,
+           run=None):
+    """Page text of one cell. transfer(cell) draws the curve and returns its Transfer."""
+    entry = cell_entry(cell)
+    root = Path(root)
+    cdl_path = f"cells/{cell}/{cell}.cdl"
+    lef_path = f"lef/{cell}.lef"
+    table_path = table_path or f"tables/{cell}.csv"
+
+    if run is None:
+        try:
+            run = char.current_run()
+        except CharError as error:
+            raise DatasheetError(str(error)) from None
+    data = report(cell, root / report_path)
+    columns, rows, source = table(cell, root / table_path)
+    area = data["figures"][f"{cell}.area_um2"]
+    tables = {
+        "ports":   ports_table(ports(cell, root / cdl_path, root / lef_path)),
+        "devices": devices_table(schematic_devices(root / cdl_path, cell)),
+        "layout":  layout_table(cell, lef_size(root / lef_path, cell), area, lef_path, run),
+        "corners": corners_table(columns, rows),
+        "spec":    spec_table(spec_rows(cell, root / limits, data, report_path)),
+        "signoff": signoff_table(signoff_items(cell, data, report_path)),
+    }
+
+    # the curve is drawn last, once every other input has been read
+    curve = transfer(cell)
+    corner = curve.corner
+
+    # the template opens with its own banner, which the page leaves out
+    template = TEMPLATE.read_text().split("\n\n", 1)[1]
+    title = f"{cell}, {entry.summary}"
+    return Template(template).substitute(
+        tables,
+        title=title,
+        rule="=" * len(title),
+        cell=cell,
+        function=textwrap.fill(entry.function, 78),
+        cdl=cdl_path,
+        lef=lef_path,
+        table=table_path,
+        source=escape(source),
+        limits=limits,
+        bench=entry.bench,
+        run=escape(run),
+        image=curve.image,
+        transfer_bench=curve.bench,
+        transfer_netlist=curve.netlist,
+        transfer_setup=textwrap.fill(entry.transfer_setup, 78),
+        corner=corner.name,
+        corner_vdd=f"{corner.vdd:g}",
+        corner_temp=f"{corner.temp:g}",
+        transfer_run=escape(curve.run),
+    )
+
+
+# ------------------------------------------------------------------ command line
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m jetcml.datasheet")
+    parser.add_argument("cell")
+    parser.add_argument("--table", help="default: tables/CELL.csv")
+    parser.add_argument("--report", default=REPORT)
+    parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--netlist", help="default: build/extracted/CELL.spice")
+    parser.add_argument("--out", help="page, with the plot beside it; default: "
+                                      f"{OUT_DIR}/CELL.rst")
+    parser.add_argument("--work", default=WORK_DIR)
+    args = parser.parse_args(argv)
+
+    out = Path(args.out or f"{OUT_DIR}/{args.cell}.rst")
+    image = out.parent / f"{args.cell}_transfer.png"
+
+    def transfer(cell):
+        return draw_transfer(cell, image, Path(args.work) / cell, args.limits, args.netlist)
+
+    try:
+        page = render(args.cell, transfer, table_path=args.table, report_path=args.report,
+                      limits=args.limits)
+    except DatasheetError as error:
+        print(f"datasheet: error: {error}", file=sys.stderr)
+        return 1
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(page)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
