@@ -1,0 +1,454 @@
+# ==============================================================================
+# crosscheck.py    table figures against hand estimates
+# ==============================================================================
+
+import argparse
+import cmath
+import math
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import (MODELS, TOGGLE_SWING_MV, CharError, current_run, deck_text, load_corners,
+               parse_figures, pdk_root, read_table, run_deck, select_corners)
+
+# ------------------------------------------------------------------ windows
+# estimate / table, both ends inclusive
+WINDOWS = {
+    #  figure       low    high
+    "swing_mv":  (0.80, 1.10),  # bench swing is peak to peak with the edge kicks, so it reads above I R
+    "tail_ua":   (0.90, 1.25),  # tail Vds at balance is below the diode's, so the tail runs short
+    "gain_vv":   (0.85, 1.15),  # R is taken at 1 GHz, the bench gain at 1 MHz
+    "delay_ps":  (0.70, 1.10),  # driver edges are slow ramps, not steps, so the bench delay is longer
+}
+
+# ------------------------------------------------------------------ settings
+RC_DELAY      = 0.69
+TOGGLE_ABOVE  = 1.25
+LOAD_TEST_V   = 1.0
+MOS_MODEL     = "sg13_lv_nmos"
+LOAD_MODEL    = "rppd"
+TAIL_GATE     = "vbn"
+PAIR_GATE     = "a"
+DUT           = "xdut"
+LIMITS        = "signoff/jetcml.limits.toml"
+WORK          = "build/crosscheck"
+COLUMNS       = ["corner", "figure", "table", "estimate", "ratio", "low", "high", "result", "run"]
+CHECK_FIGURES = ["gm_pair_s", "z_hz", "z_real_ohm", "z_imag_ohm", "swing_at_mv", "swing_above_mv"]
+
+# ------------------------------------------------------------------ cells
+CELLS = {
+    "cml_buf": {"cdl": "cells/cml_buf/cml_buf.cdl", "bench": "benches/buf.sp",
+                "check": "benches/buf_check.sp"},
+}
+
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+         "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class CheckError(CharError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    nodes: tuple
+    model: str
+    params: dict
+
+
+@dataclass(frozen=True)
+class Row:
+    corner: str
+    figure: str
+    table: float
+    estimate: float
+    ratio: float
+    low: float | None
+    high: float | None
+    passed: bool
+
+
+# ------------------------------------------------------------------ netlists
+def spice_number(text, where):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise CheckError(f"{where}: value {text!r} is garbled")
+    value, suffix = match.groups()
+    return float(value) * SCALE[suffix.lower() if suffix else None]
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise CheckError(f"continuation line {raw!r} has nothing to continue")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def elements(text, where, cell=None):
+    """Element lines of the named subcircuit, or of the top level when cell is None."""
+    found = []
+    inside = None
+    seen = False
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword in (".subckt", ".control"):
+            inside = words[1].lower() if keyword == ".subckt" and len(words) > 1 else keyword
+            seen = seen or (cell is not None and inside == cell.lower())
+            continue
+        if keyword in (".ends", ".endc"):
+            inside = None
+            continue
+        wanted = inside == cell.lower() if cell else inside is None
+        if wanted and not keyword.startswith("."):
+            found.append(words)
+    if cell and not seen:
+        raise CheckError(f"{where} holds no subcircuit {cell}")
+    return found
+
+
+def devices(text, where, cell=None):
+    """Subcircuit and MOS instances, with their nodes, model and parameters."""
+    found = []
+    for words in elements(text, where, cell):
+        if words[0][0].lower() not in "xm":
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        if len(plain) < 2:
+            raise CheckError(f"{where}: instance {words[0]} is garbled")
+        params = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                params[key.lower()] = value
+        found.append(Device(words[0], tuple(plain[:-1]), plain[-1].lower(), params))
+    return found
+
+
+def size(device, key, where):
+    if key not in device.params:
+        raise CheckError(f"{where}: {device.name} gives no {key}")
+    value = spice_number(device.params[key], f"{where}: {device.name} {key}")
+    if value <= 0:
+        raise CheckError(f"{where}: {device.name} has {key}={device.params[key]}")
+    return value
+
+
+def gate_aspect(found, gate, where):
+    """Sum of W/L (times m) of the MOS devices whose gate is the named net."""
+    total = 0.0
+    count = 0
+    for device in found:
+        if device.model != MOS_MODEL or len(device.nodes) < 4:
+            continue
+        if device.nodes[1].lower() != gate:
+            continue
+        multiplier = size(device, "m", where) if "m" in device.params else 1.0
+        total += multiplier * size(device, "w", where) / size(device, "l", where)
+        count += 1
+    if count == 0:
+        raise CheckError(f"{where} holds no {MOS_MODEL} with its gate on {gate.upper()}")
+    return total
+
+
+def load_size(found, where):
+    """w, l and bends of the rppd loads, which must all be alike."""
+    sizes = set()
+    for device in found:
+        if device.model != LOAD_MODEL:
+            continue
+        bends = int(spice_number(device.params.get("b", "0"), f"{where}: {device.name} b"))
+        sizes.add((size(device, "w", where), size(device, "l", where), bends))
+    if not sizes:
+        raise CheckError(f"{where} holds no {LOAD_MODEL} load")
+    if len(sizes) > 1:
+        raise CheckError(f"{where} holds {LOAD_MODEL} loads of different sizes")
+    return sizes.pop()
+
+
+def reference_current(text, where):
+    """DC value of the current source that feeds the reference diode."""
+    for words in elements(text, where):
+        if words[0][0].lower() != "i" or len(words) < 4 or words[2].lower() != TAIL_GATE:
+            continue
+        values = [word for word in words[3:] if word.lower() != "dc"]
+        amps = spice_number(values[0], f"{where}: {words[0]}") if values else 0.0
+        if amps <= 0:
+            raise CheckError(f"{where}: {words[0]} gives no current into {TAIL_GATE}")
+        return amps
+    raise CheckError(f"{where} holds no current source into {TAIL_GATE}")
+
+
+def pair_fingers(found, where):
+    names = [device.name for device in found
+             if device.model == MOS_MODEL and device.name[0].lower() == "x"
+             and len(device.nodes) >= 2 and device.nodes[1].lower() == PAIR_GATE]
+    if not names:
+        raise CheckError(f"{where} holds no {MOS_MODEL} finger with its gate on {PAIR_GATE.upper()}")
+    return names
+
+
+# ------------------------------------------------------------------ estimates
+def swing_estimate(tail_ua, load_ohm):
+    return tail_ua * 1e-6 * load_ohm * 1e3
+
+
+def tail_estimate(reference_ua, tail_aspect, reference_aspect):
+    return reference_ua * tail_aspect / reference_aspect
+
+
+def output_rc(impedance, frequency_hz):
+    """R and C of the output node from its impedance at one frequency."""
+    if impedance == 0 or not cmath.isfinite(impedance):
+        raise CheckError(f"output impedance {impedance} is not usable")
+    admittance = 1 / impedance
+    if admittance.real <= 0 or admittance.imag <= 0:
+        raise CheckError(f"output admittance {admittance:.4g} S is not an R parallel to a C")
+    return 1 / admittance.real, admittance.imag / (2 * math.pi * frequency_hz)
+
+
+def delay_estimate(resistance_ohm, capacitance_f):
+    return RC_DELAY * resistance_ohm * capacitance_f * 1e12
+
+
+def gain_estimate(gm_s, resistance_ohm):
+    return gm_s * resistance_ohm
+
+
+# ------------------------------------------------------------------ comparison
+def compare(corner, figure, table, estimate, windows=WINDOWS):
+    if figure not in windows:
+        raise CheckError(f"figure {figure} has no window")
+    for name, value in (("table", table), ("estimate", estimate)):
+        if not math.isfinite(value) or value <= 0:
+            raise CheckError(f"{corner} {figure}: {name} value {value!r} is not a positive number")
+    low, high = windows[figure]
+    ratio = estimate / table
+    return Row(corner, figure, table, estimate, ratio, low, high, low <= ratio <= high)
+
+
+def toggle_rows(corner, table_ghz, swing_at_mv, swing_above_mv, threshold=TOGGLE_SWING_MV):
+    """At the table rate the swing must reach the threshold, 25% above it it must not.
+
+    These rows hold the tested rate in GHz as the estimate and the swing in mV
+    as the ratio, so the report keeps one set of columns.
+    """
+    if not math.isfinite(table_ghz) or table_ghz <= 0:
+        raise CheckError(f"{corner} toggle_ghz: table value {table_ghz!r} is not a positive number")
+    for value in (swing_at_mv, swing_above_mv):
+        if not math.isfinite(value):
+            raise CheckError(f"{corner} toggle_ghz: swing {value!r} is not a number")
+    return [
+        Row(corner, "toggle_ghz", table_ghz, table_ghz, swing_at_mv, threshold, None,
+            swing_at_mv >= threshold),
+        Row(corner, "toggle_ghz_above", table_ghz, TOGGLE_ABOVE * table_ghz, swing_above_mv,
+            None, threshold, swing_above_mv < threshold),
+    ]
+
+
+def toggle_passes(swing_at_mv, swing_above_mv):
+    return all(row.passed for row in toggle_rows("", 1.0, swing_at_mv, swing_above_mv))
+
+
+# ------------------------------------------------------------------ decks
+def load_deck(corner, load):
+    width, length, bends = load
+    models = pdk_root() / MODELS
+    return "\n".join([
+        f"* {LOAD_MODEL} load at {corner.name}",
+        f".lib {models}/cornerRES.lib res_{corner.res}",
+        f".temp {corner.temp:g}",
+        f"va a 0 dc {LOAD_TEST_V:g}",
+        "vb b 0 dc 0",
+        f"xr a b 0 {LOAD_MODEL} w={width:.6g} l={length:.6g} b={bends}",
+        ".control",
+        "op",
+        "let current = i(vb)",
+        'echo "load_a = $&current"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def check_deck(corner, netlist, bench, toggle_ghz, fingers):
+    text = deck_text(corner, netlist, bench, title=Path(bench).stem)
+    title, rest = text.split("\n", 1)
+    gm = [".control", "op", "let gm_pair = 0"]
+    gm += [f"let gm_pair = gm_pair + @n.{DUT}.{name.lower()}.n{MOS_MODEL}[gm]" for name in fingers]
+    gm += ['echo "gm_pair_s = $&gm_pair"', ".endc"]
+    lines = [title, f".csparam toggle_hz = {toggle_ghz * 1e9:.6g}"] + gm
+    return "\n".join(lines) + "\n" + rest
+
+
+# ------------------------------------------------------------------ inputs
+@dataclass(frozen=True)
+class Inputs:
+    cell: str
+    table: Path
+    netlist: Path
+    cdl: Path
+    bench: Path
+    check: Path
+    rows: dict
+    load: tuple
+    tail_aspect: float
+    reference_aspect: float
+    reference_ua: float
+    fingers: list
+
+
+def read_inputs(cell, table, corner_names, netlist=None):
+    if cell not in CELLS:
+        raise CheckError(f"cell {cell} has no cross-check")
+    files = CELLS[cell]
+    netlist = Path(netlist or f"build/extracted/{cell}.spice")
+    if not netlist.is_file():
+        raise CheckError(f"extracted netlist {netlist} is missing: "
+                         f"run `signoff extract signoff/jetcml.toml {cell}`")
+    for path in (files["cdl"], files["bench"], files["check"]):
+        if not Path(path).is_file():
+            raise CheckError(f"{path} is missing")
+
+    columns, rows = read_table(table)
+    needed = list(WINDOWS) + ["toggle_ghz"]
+    missing = [name for name in needed if name not in columns]
+    if missing:
+        raise CheckError(f"table {table} has no {', '.join(missing)}")
+    absent = [name for name in corner_names if name not in rows]
+    if absent:
+        raise CheckError(f"table {table} has no row for corner {', '.join(absent)}")
+
+    cdl_found = devices(Path(files["cdl"]).read_text(), files["cdl"], cell)
+    bench_text = Path(files["bench"]).read_text()
+    bench_found = devices(bench_text, files["bench"])
+    netlist_found = devices(netlist.read_text(), str(netlist), cell)
+    return Inputs(
+        cell=cell, table=Path(table), netlist=netlist, cdl=Path(files["cdl"]),
+        bench=Path(files["bench"]), check=Path(files["check"]),
+        rows={name: rows[name] for name in corner_names},
+        load=load_size(cdl_found, files["cdl"]),
+        tail_aspect=gate_aspect(cdl_found, TAIL_GATE, files["cdl"]),
+        reference_aspect=gate_aspect(bench_found, TAIL_GATE, files["bench"]),
+        reference_ua=reference_current(bench_text, files["bench"]) * 1e6,
+        fingers=pair_fingers(netlist_found, str(netlist)),
+    )
+
+
+def matches_corner(row, corner):
+    return (row["process"] == corner.process and math.isclose(row["vdd_v"], corner.vdd)
+            and math.isclose(row["temp_c"], corner.temp))
+
+
+# ------------------------------------------------------------------ one corner
+def check_corner(inputs, corner, workroot):
+    row = inputs.rows[corner.name]
+    if not matches_corner(row, corner):
+        raise CheckError(f"table row {corner.name} was made at {row['process']}, {row['vdd_v']:g} V, "
+                         f"{row['temp_c']:g} C, not at the corner of the limits")
+    work = Path(workroot) / inputs.cell / corner.name
+
+    log = run_deck(load_deck(corner, inputs.load), work / LOAD_MODEL)
+    current = parse_figures(log, ["load_a"])["load_a"]
+    if current <= 0:
+        raise CheckError(f"{corner.name}: {LOAD_MODEL} load draws {current:g} A at {LOAD_TEST_V:g} V")
+    load_ohm = LOAD_TEST_V / current
+
+    log = run_deck(check_deck(corner, inputs.netlist, inputs.check, row["toggle_ghz"], inputs.fingers),
+                   work / inputs.check.stem)
+    figures = parse_figures(log, CHECK_FIGURES)
+    resistance, capacitance = output_rc(complex(figures["z_real_ohm"], figures["z_imag_ohm"]),
+                                        figures["z_hz"])
+
+    name = corner.name
+    rows = [
+        compare(name, "swing_mv", row["swing_mv"], swing_estimate(row["tail_ua"], load_ohm)),
+        compare(name, "tail_ua", row["tail_ua"],
+                tail_estimate(inputs.reference_ua, inputs.tail_aspect, inputs.reference_aspect)),
+        compare(name, "gain_vv", row["gain_vv"], gain_estimate(figures["gm_pair_s"], resistance)),
+        compare(name, "delay_ps", row["delay_ps"], delay_estimate(resistance, capacitance)),
+    ]
+    rows += toggle_rows(name, row["toggle_ghz"], figures["swing_at_mv"], figures["swing_above_mv"])
+    return rows
+
+
+def crosscheck(cell, table, corner_names, netlist=None, limits=LIMITS, workroot=WORK, workers=None):
+    corners = select_corners(load_corners(limits), corner_names)
+    inputs = read_inputs(cell, table, corner_names, netlist)
+    workers = max(1, min(len(corners), workers or len(corners)))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(lambda corner: check_corner(inputs, corner, workroot), corners))
+    return inputs, [row for rows in results for row in rows]
+
+
+# ------------------------------------------------------------------ report
+def bound(value):
+    return "" if value is None else f"{value:g}"
+
+
+def csv_line(row, run):
+    cells = [row.corner, row.figure, f"{row.table:.4g}", f"{row.estimate:.4g}", f"{row.ratio:.4g}",
+             bound(row.low), bound(row.high), "pass" if row.passed else "fail", run]
+    return ",".join(cells)
+
+
+def write_report(path, inputs, rows, run):
+    sources = [inputs.table, inputs.netlist, inputs.cdl, inputs.bench, inputs.check]
+    lines = [f"# generated by jetcml/char/crosscheck.py from {', '.join(map(str, sources))}, do not edit",
+             ",".join(COLUMNS)]
+    lines += [csv_line(row, run) for row in rows]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def describe(row):
+    verdict = "pass" if row.passed else "FAIL"
+    if row.figure.startswith("toggle_ghz"):
+        need = f">= {row.low:g}" if row.low is not None else f"< {row.high:g}"
+        return (f"{row.corner:4} {row.figure:17} table {row.table:<9.4g} at {row.estimate:.4g} GHz "
+                f"swing {row.ratio:.4g} mV, needs {need} mV  {verdict}")
+    return (f"{row.corner:4} {row.figure:17} table {row.table:<9.4g} estimate {row.estimate:<9.4g} "
+            f"ratio {row.ratio:.3f} in {row.low:.2f} .. {row.high:.2f}  {verdict}")
+
+
+# ------------------------------------------------------------------ command line
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m jetcml.char.crosscheck")
+    parser.add_argument("cell")
+    parser.add_argument("--table", required=True)
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--netlist", help="default: build/extracted/CELL.spice")
+    parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--work", default=WORK)
+    parser.add_argument("--workers", type=int)
+    args = parser.parse_args(argv)
+
+    try:
+        run = current_run()
+        inputs, rows = crosscheck(args.cell, args.table, args.corners, args.netlist, args.limits,
+                                  args.work, args.workers)
+        write_report(args.out, inputs, rows, run)
+    except CharError as error:
+        print(f"crosscheck: error: {error}", file=sys.stderr)
+        return 1
+    for row in rows:
+        print(describe(row))
+    return 0 if all(row.passed for row in rows) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
