@@ -36,9 +36,9 @@ signoff: $(GDS) $(LEF) $(TABLES)
 corners:
 	$(MAKE) CORNERS="$(ALL_CORNERS)" $(TABLES)
 
-views: $(LEF) $(TABLES) $(DATASHEETS)
+views: $(LEF) $(TABLES) $(CHECKS) $(DATASHEETS)
 	cp $(LEF) lef/
-	cp $(TABLES) tables/
+	cp $(TABLES) $(CHECKS) tables/
 	cp $(DATASHEETS) build/datasheets/*.png doc/datasheets/
 
 clean:
