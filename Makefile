@@ -33,8 +33,9 @@ pytest: $(NETLISTS)
 signoff: $(GDS) $(LEF) $(TABLES)
 	$(SIGNOFF) run $(CONFIG)
 
-corners:
-	$(MAKE) CORNERS="$(ALL_CORNERS)" $(TABLES)
+corners: $(NETLISTS)
+	@mkdir -p build/tables
+	$(foreach cell,$(CELLS),$(PYTHON) -m jetcml.char $(cell) --corners $(ALL_CORNERS) --out build/tables/$(cell).csv;)
 
 views: $(LEF) $(TABLES) $(CHECKS) $(DATASHEETS)
 	cp $(LEF) lef/
