@@ -15,6 +15,7 @@ from string import Template
 
 from jetcml import char
 from jetcml.char import CharError
+from jetcml.char.netlist import devices, spice_number
 
 TEMPLATE    = Path(__file__).parent / "templates" / "datasheet.rst"
 LIMITS      = "signoff/jetcml.limits.toml"
@@ -53,8 +54,6 @@ LIBRARY_CHECKS = ("abutment",)
 
 # ------------------------------------------------------------------ schematic
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-LENGTH = re.compile(r"^([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)$", re.IGNORECASE)
 
 
 class DatasheetError(Exception):
@@ -162,38 +161,30 @@ def schematic_ports(path, cell):
     return [(port, directions[port]) for port in ports]
 
 
-def length_um(text, where):
-    match = LENGTH.match(text)
-    if not match:
-        raise DatasheetError(f"{where} has a garbled size {text!r}")
-    return round(float(match.group(1)) * SCALE[match.group(2).lower()] * 1e6, 6)
-
-
 def schematic_devices(path, cell):
-    _, body = subckt_body(path, cell)
-    devices = []
-    for line in body:
-        if not line or line[0] in "*.$":
-            continue
-        words = line.split()
-        plain = [word for word in words if "=" not in word]
-        params = dict(word.split("=", 1) for word in words if "=" in word)
-        if len(plain) < 3:
-            raise DatasheetError(f"schematic {path} has a garbled device line {line!r}")
-        name, nodes, model = plain[0], plain[1:-1], plain[-1]
+    subckt_body(path, cell)
+    where = f"schematic {path}"
+    try:
+        found = devices(Path(path).read_text(), where, cell)
+    except CharError as error:
+        raise DatasheetError(str(error)) from None
+    rows = []
+    for device in found:
         for key in ("w", "l"):
-            if key not in params:
-                raise DatasheetError(f"device {name} in {path} has no {key}")
-        where = f"device {name} in {path}"
-        fingers = params.get("ng", "1")
+            if key not in device.params:
+                raise DatasheetError(f"device {device.name} in {path} has no {key}")
+        fingers = device.params.get("ng", "1")
         if not fingers.isdigit():
-            raise DatasheetError(f"{where} has a garbled finger count {fingers!r}")
-        devices.append({"name": name, "nodes": nodes, "model": model,
-                        "w": length_um(params["w"], where), "l": length_um(params["l"], where),
-                        "fingers": int(fingers)})
-    if not devices:
+            raise DatasheetError(f"device {device.name} in {path} has a garbled finger count {fingers!r}")
+        try:
+            width, length = (round(spice_number(device.params[key], where) * 1e6, 6) for key in ("w", "l"))
+        except CharError as error:
+            raise DatasheetError(str(error)) from None
+        rows.append({"name": device.name, "nodes": list(device.nodes), "model": device.model,
+                     "w": width, "l": length, "fingers": int(fingers)})
+    if not rows:
         raise DatasheetError(f"schematic {path} has no device in {cell}")
-    return devices
+    return rows
 
 
 # ------------------------------------------------------------------ abstract

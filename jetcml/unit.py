@@ -7,10 +7,11 @@ import sys
 import tomllib
 from pathlib import Path
 
+from jetcml.char import CharError
+from jetcml.char.netlist import devices, spice_number
+
 UNIT = re.compile(r'UNIT_TAIL\s*=\s*\{\s*"w"\s*=>\s*([0-9.]+)\s*,\s*"l"\s*=>\s*([0-9.]+)\s*,'
                   r'\s*"ng"\s*=>\s*([0-9]+)\s*\}')
-SCALE = {"": 1e6, "u": 1.0, "n": 1e-3, "m": 1e3}
-NUMBER = re.compile(r"^([0-9.]+(?:e[-+]?[0-9]+)?)([unm]?)$", re.IGNORECASE)
 MOS_MODELS = ("sg13_lv_nmos",)
 
 
@@ -28,49 +29,34 @@ def unit_tail(template):
     return float(match.group(1)), float(match.group(2)), int(match.group(3))
 
 
-def microns(text, where):
-    match = NUMBER.match(text)
-    if not match:
-        raise UnitError(f"{where}: size {text!r} is garbled")
-    value, suffix = match.groups()
-    return float(value) * SCALE[suffix.lower()]
-
-
-def gate_devices(text, where, gate="vbn"):
+def gate_devices(text, where, gate="vbn", cell=None):
     """MOS devices of a netlist whose gate is the named net, as (name, w, l, ng)."""
-    devices = []
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
-        words = line.split()
-        if len(words) < 6 or words[0][0] not in "XxMm" or words[5].lower() not in MOS_MODELS:
+    found = []
+    for device in devices(text, where, cell):
+        if device.model not in MOS_MODELS or len(device.nodes) < 4 or device.nodes[1].lower() != gate:
             continue
-        if words[2].lower() != gate:
-            continue
-        params = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
         for key in ("w", "l"):
-            if key not in params:
-                raise UnitError(f"{where}: {words[0]} gives no {key}")
-        ng = int(params.get("ng", "1"))
-        devices.append((words[0], microns(params["w"], where), microns(params["l"], where), ng))
-    return devices
+            if key not in device.params:
+                raise UnitError(f"{where}: {device.name} gives no {key}")
+        width = spice_number(device.params["w"], where) * 1e6
+        length = spice_number(device.params["l"], where) * 1e6
+        found.append((device.name, width, length, int(device.params.get("ng", "1"))))
+    return found
 
 
 def sources(root):
     root = Path(root)
     found = []
-    for path in sorted(root.glob("cells/*/*.cdl")) + sorted(root.glob("benches/*.sp")):
-        found.append((str(path.relative_to(root)), path.read_text()))
+    for path in sorted(root.glob("cells/*/*.cdl")):
+        found.append((str(path.relative_to(root)), path.read_text(), path.stem))
+    for path in sorted(root.glob("benches/*.sp")):
+        found.append((str(path.relative_to(root)), path.read_text(), None))
     config = root / "signoff" / "jetcml.toml"
     if config.is_file():
         data = tomllib.loads(config.read_text())
         fixtures = [data.get("library", {}).get("fixture", "")]
         fixtures += [cell.get("fixture", "") for cell in data.get("cell", [])]
-        found.append((str(config.relative_to(root)), "\n".join(fixtures)))
+        found.append((str(config.relative_to(root)), "\n".join(fixtures), None))
     return found
 
 
@@ -79,8 +65,8 @@ def check(root):
     w, l, ng = unit_tail(root / "template" / "jetcml.rb")
     problems = []
     seen = 0
-    for where, text in sources(root):
-        for name, dw, dl, dng in gate_devices(text, where):
+    for where, text, cell in sources(root):
+        for name, dw, dl, dng in gate_devices(text, where, cell=cell):
             seen += 1
             if abs(dw - w) > 1e-6 or abs(dl - l) > 1e-6 or dng != ng:
                 problems.append(f"{where}: {name} is {dw:g}/{dl:g} um in {dng} fingers, "
@@ -95,7 +81,7 @@ def main(argv=None):
     root = argv[0] if argv else "."
     try:
         problems = check(root)
-    except (UnitError, OSError, tomllib.TOMLDecodeError, ValueError) as error:
+    except (UnitError, CharError, OSError, tomllib.TOMLDecodeError, ValueError) as error:
         print(f"unit: error: {error}", file=sys.stderr)
         return 1
     for problem in problems:

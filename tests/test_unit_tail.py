@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from jetcml import unit
+from jetcml.char import CharError
 from jetcml.unit import UnitError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -69,7 +70,7 @@ def test_continued_line_is_read():
 
 
 def test_garbled_size_fails():
-    with pytest.raises(UnitError, match="garbled"):
+    with pytest.raises(CharError, match="garbled"):
         unit.gate_devices("XM3 T VBN 0 0 sg13_lv_nmos w=fifteen l=0.5u\n", "x")
 
 
