@@ -5,7 +5,9 @@
 CELLS    := cml_buf
 CORNERS  := tt ss
 ALL_CORNERS := tt ss ff sf fs
-PYTHON   ?= python3
+BASE_PYTHON ?= python3
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
 SIGNOFF  ?= signoff
 CONFIG   := signoff/jetcml.toml
 KLAYOUT  ?= klayout
@@ -19,27 +21,51 @@ NETLISTS   := $(CELLS:%=build/extracted/%.spice)
 TABLES     := $(CELLS:%=build/tables/%.csv)
 CHECKS     := $(CELLS:%=build/tables/%_check.csv)
 DATASHEETS := $(CELLS:%=build/datasheets/%.rst)
+CHAR_SOURCES := $(wildcard jetcml/*.py jetcml/char/*.py benches/*.sp benches/*.inc)
 
-.PHONY: all test pytest signoff views corners clean
+# kit circuits that a cell is compared with, made from the cell's description
+KIT_cml_buf := kit_buf_1_pair
+KIT_TABLES  := $(foreach cell,$(CELLS),$(if $(KIT_$(cell)),build/tables/$(KIT_$(cell)).csv))
+
+.PHONY: all test pytest signoff views corners steps clean
+
+# ------------------------------------------------------------------ python
+# The packages pinned in pyproject.toml go into a virtual environment of the
+# build, because the system python3 also sees the sign-off tool's own
+# packages, which an install there would replace.
+$(VENV)/ready: pyproject.toml
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+	  print("\n".join(project["dependencies"] + project["optional-dependencies"]["test"]))' \
+	  > $(VENV)/requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check -r $(VENV)/requirements.txt
+	touch $@
 
 # ------------------------------------------------------------------ top targets
 all: signoff $(DATASHEETS)
 
 test: all pytest $(CHECKS)
 
-pytest: $(NETLISTS)
+pytest: $(NETLISTS) | $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(GDS) $(LEF) $(TABLES)
 	$(SIGNOFF) run $(CONFIG)
 
-corners: $(NETLISTS)
+corners: $(NETLISTS) | $(VENV)/ready
 	@mkdir -p build/tables
 	$(foreach cell,$(CELLS),$(PYTHON) -m jetcml.char $(cell) --corners $(ALL_CORNERS) --out build/tables/$(cell).csv;)
 
-views: $(LEF) $(TABLES) $(CHECKS) $(DATASHEETS)
+# The supply benches at a 1 ps step, against the 5 ps of CI; too slow for CI.
+steps: $(TABLES) $(KIT_TABLES) | $(VENV)/ready
+	$(foreach cell,$(CELLS),$(PYTHON) -m jetcml.char.crosscheck $(cell) --table build/tables/$(cell).csv \
+	  --corners $(CORNERS) --out build/tables/$(cell)_check.csv --fine-step \
+	  $(if $(KIT_$(cell)),--kit-table build/tables/$(KIT_$(cell)).csv);)
+
+views: $(LEF) $(TABLES) $(KIT_TABLES) $(CHECKS) $(DATASHEETS)
 	cp $(LEF) lef/
-	cp $(TABLES) $(CHECKS) tables/
+	cp $(TABLES) $(KIT_TABLES) $(CHECKS) tables/
 	cp $(DATASHEETS) build/datasheets/*.png doc/datasheets/
 
 clean:
@@ -51,27 +77,34 @@ build/gds/$(1).gds: cells/$(1)/$(1).rb template/jetcml.rb
 	@mkdir -p build/gds
 	$(KLAYOUT) -zz -r cells/$(1)/$(1).rb -rd root=. -rd out=$$@
 
-build/lef/$(1).lef: build/gds/$(1).gds cells/$(1)/$(1).cdl jetcml/lef.py
+build/lef/$(1).lef: build/gds/$(1).gds cells/$(1)/$(1).cdl jetcml/lef.py | $(VENV)/ready
 	$(PYTHON) -m jetcml.lef cell --gds $$< --cell $(1) --cdl cells/$(1)/$(1).cdl --out $$@
 
 build/extracted/$(1).spice: build/gds/$(1).gds cells/$(1)/$(1).cdl
 	$(SIGNOFF) extract $(CONFIG) $(1)
 
 # The committed table seeds the build copy, so that corners run apart keep their rows.
-build/tables/$(1).csv: build/extracted/$(1).spice $(wildcard benches/*.sp) jetcml/char/__init__.py
+build/tables/$(1).csv: build/extracted/$(1).spice cells/$(1)/$(1).toml $(CHAR_SOURCES) | $(VENV)/ready
 	@mkdir -p build/tables
 	@if [ -f tables/$(1).csv ] && [ ! -f $$@ ]; then cp tables/$(1).csv $$@; fi
 	$(PYTHON) -m jetcml.char $(1) --corners $(CORNERS) --out $$@
 
-build/tables/$(1)_check.csv: build/tables/$(1).csv
+# The committed report seeds the build copy, so that its 1 ps rows are kept.
+build/tables/$(1)_check.csv: build/tables/$(1).csv | $(VENV)/ready
+	@if [ -f tables/$(1)_check.csv ] && [ ! -f $$@ ]; then cp tables/$(1)_check.csv $$@; fi
 	$(PYTHON) -m jetcml.char.crosscheck $(1) --table $$< --corners $(CORNERS) --out $$@
 
-build/datasheets/$(1).rst: build/tables/$(1).csv signoff
+build/datasheets/$(1).rst: build/tables/$(1).csv $(if $(KIT_$(1)),build/tables/$(KIT_$(1)).csv) signoff | $(VENV)/ready
 	@mkdir -p build/datasheets
-	$(PYTHON) -m jetcml.datasheet $(1) --table $$< --out $$@
+	$(PYTHON) -m jetcml.datasheet $(1) --table $$< --out $$@ \
+	  $(if $(KIT_$(1)),--kit-table build/tables/$(KIT_$(1)).csv)
+
+$(if $(KIT_$(1)),build/tables/$(KIT_$(1)).csv): cells/$(1)/$(1).toml $(CHAR_SOURCES) | $(VENV)/ready
+	@mkdir -p build/tables
+	$(PYTHON) -m jetcml.char $(1) --kit --out $$@
 endef
 
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 
-build/lef/jetcml_site.lef: jetcml/lef.py
+build/lef/jetcml_site.lef: jetcml/lef.py | $(VENV)/ready
 	$(PYTHON) -m jetcml.lef site --out $@

@@ -13,7 +13,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from jetcml import char
+from jetcml import cells, char
+from jetcml.abstract import lef_pins, lef_size
 from jetcml.char import CharError
 from jetcml.char.netlist import devices, spice_number
 
@@ -37,15 +38,10 @@ SWEEP_STEP  = 0.005
 CORNER_COLUMNS = {
     "corner":  ("Corner", None),
     "process": ("Process", None),
+    "res":     ("Resistors", None),
+    "cap":     ("Capacitors", None),
     "vdd_v":   ("VDD", "V"),
     "temp_c":  ("Temperature", "°C"),
-}
-FIGURES = {
-    "swing_mv":   ("Single-ended swing", "mV"),
-    "tail_ua":    ("Tail current", "uA"),
-    "gain_vv":    ("Differential gain", "V/V"),
-    "delay_ps":   ("Delay", "ps"),
-    "toggle_ghz": ("Maximum toggle rate", "GHz"),
 }
 
 # ------------------------------------------------------------------ sign-off checks
@@ -61,17 +57,6 @@ class DatasheetError(Exception):
 
 
 @dataclass(frozen=True)
-class Cell:
-    summary: str
-    function: str
-    bench: str
-    needs: tuple
-    pins: dict
-    transfer_bench: str
-    transfer_setup: str
-
-
-@dataclass(frozen=True)
 class Transfer:
     image: str
     corner: char.Corner
@@ -81,36 +66,11 @@ class Transfer:
 
 
 # ------------------------------------------------------------------ cells
-CELLS = {
-    "cml_buf": Cell(
-        summary="differential CML buffer",
-        function=("Differential CML buffer. A pair of sg13_lv_nmos devices steers the "
-                  "current of one unit tail device into two rppd loads, so Y follows A "
-                  "and Y_N follows A_N."),
-        bench="buf",
-        needs=("swing_mv", "tail_ua", "delay_ps", "toggle_ghz"),
-        pins={
-            "A":   "True data input.",
-            "A_N": "Complement data input.",
-            "Y":   "True output, follows A.",
-            "Y_N": "Complement output, follows A_N.",
-            "VBN": "Gate bias of the unit tail device.",
-            "VBP": "PMOS load bias strap, runs through the cell and is not used by it.",
-            "VDD": "Supply of the loads.",
-            "VSS": "Ground of the tail device and substrate.",
-        },
-        transfer_bench="benches/buf_transfer.sp",
-        transfer_setup=("Both inputs sit at a common mode of VDD - 0.15 V, VBN comes from a "
-                        "200 uA reference into a copy of the tail device, and the outputs "
-                        "are unloaded."),
-    ),
-}
-
-
-def cell_entry(cell):
-    if cell not in CELLS:
-        raise DatasheetError(f"cell {cell} has no datasheet entry")
-    return CELLS[cell]
+def cell_entry(cell, root="."):
+    try:
+        return cells.load(cell, root)
+    except CharError as error:
+        raise DatasheetError(str(error)) from None
 
 
 # ------------------------------------------------------------------ schematic
@@ -187,42 +147,8 @@ def schematic_devices(path, cell):
     return rows
 
 
-# ------------------------------------------------------------------ abstract
-def lef_macro(path, cell):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"abstract {path} is missing")
-    match = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$",
-                      path.read_text(), re.MULTILINE | re.DOTALL)
-    if not match:
-        raise DatasheetError(f"abstract {path} has no MACRO {cell}")
-    return match.group(1)
-
-
-def lef_size(path, cell):
-    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", lef_macro(path, cell),
-                      re.MULTILINE)
-    if not match:
-        raise DatasheetError(f"abstract {path} gives no SIZE for {cell}")
-    return float(match.group(1)), float(match.group(2))
-
-
-def lef_pins(path, cell):
-    pins = {}
-    blocks = re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", lef_macro(path, cell),
-                         re.MULTILINE | re.DOTALL)
-    for block in blocks:
-        name, text = block.groups()
-        direction = re.search(r"^\s*DIRECTION\s+(\S+)\s*;", text, re.MULTILINE)
-        use = re.search(r"^\s*USE\s+(\S+)\s*;", text, re.MULTILINE)
-        if not direction or not use:
-            raise DatasheetError(f"pin {name} in {path} lacks a DIRECTION or USE")
-        pins[name] = (direction.group(1).upper(), use.group(1).upper())
-    return pins
-
-
-def ports(cell, cdl_path, lef_path):
-    entry = cell_entry(cell)
+def ports(entry, cdl_path, lef_path):
+    cell = entry.name
     schematic = schematic_ports(cdl_path, cell)
     abstract = lef_pins(lef_path, cell)
     names = [name for name, _ in schematic]
@@ -243,16 +169,17 @@ def ports(cell, cdl_path, lef_path):
 
 
 # ------------------------------------------------------------------ characterisation
-def table(cell, path):
+def table(figures, path):
+    """Columns, rows and source of a table that must hold exactly these figures."""
     try:
         columns, rows = char.read_table(path)
     except CharError as error:
         raise DatasheetError(str(error)) from None
-    known = set(CORNER_COLUMNS) | set(FIGURES) | {"run"}
+    known = set(CORNER_COLUMNS) | set(figures) | {"run"}
     unknown = [column for column in columns if column not in known]
     if unknown:
         raise DatasheetError(f"table {path} has the unknown column {', '.join(unknown)}")
-    missing = [name for name in cell_entry(cell).needs if name not in columns]
+    missing = [name for name in figures if name not in columns]
     if missing:
         raise DatasheetError(f"table {path} lacks {', '.join(missing)}")
     first = Path(path).read_text().splitlines()[0]
@@ -301,7 +228,7 @@ def signoff_items(cell, data, path):
     return rows
 
 
-def spec_rows(cell, limits_path, data, report_path):
+def spec_rows(entry, limits_path, data, report_path):
     path = Path(limits_path)
     if not path.is_file():
         raise DatasheetError(f"limits file {path} is missing")
@@ -309,14 +236,15 @@ def spec_rows(cell, limits_path, data, report_path):
         limits = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"limits file {path} is garbled: {error}") from None
-    bench = cell_entry(cell).bench
+    bench = entry.signoff_bench
+    labels = {figure.name for figure in entry.figures}
     rows = []
     for spec in limits.get("spec", []):
         bench_name, _, figure = spec.get("figure", "").partition(".")
         if bench_name != bench:
             continue
         name = spec["name"]
-        if figure not in FIGURES:
+        if figure not in labels:
             raise DatasheetError(f"spec row {name} has the unknown figure {spec['figure']}")
         if "min" not in spec and "max" not in spec:
             raise DatasheetError(f"spec row {name} has no limit")
@@ -339,6 +267,8 @@ def spec_rows(cell, limits_path, data, report_path):
 def transfer_points(cell, workdir, limits=LIMITS, netlist=None, corner="tt"):
     """Differential DC sweep of the extracted cell, as (input, output) pairs in volts."""
     entry = cell_entry(cell)
+    if entry.transfer_bench is None:
+        raise DatasheetError(f"cell {cell} has no transfer bench")
     netlist = netlist or f"build/extracted/{cell}.spice"
     workdir = Path(workdir)
     try:
@@ -464,17 +394,31 @@ def layout_table(cell, size, area, lef_path, run):
     return list_table(["Quantity", "Value", "Source"], body, [20, 30, 50])
 
 
+def value_text(value):
+    return f"{value:g}" if isinstance(value, float) else escape(value)
+
+
 def corners_table(columns, rows):
-    labels = {**CORNER_COLUMNS, **FIGURES, "run": ("Run", None)}
-    header = [heading(*labels[column]) for column in columns]
-    body = []
-    for row in rows.values():
-        cells = []
-        for column in columns:
-            value = row[column]
-            cells.append(f"{value:g}" if isinstance(value, float) else escape(value))
-        body.append(cells)
+    names = [column for column in columns if column in CORNER_COLUMNS]
+    header = [heading(*CORNER_COLUMNS[name]) for name in names]
+    body = [[value_text(row[name]) for name in names] for row in rows.values()]
     return list_table(header, body)
+
+
+def bench_table(bench, rows):
+    header = ["Corner"] + [heading(figure.label, figure.unit) for figure in bench.figures] + ["Run"]
+    body = [[escape(row["corner"])] + [value_text(row[name]) for name in bench.names]
+            + [escape(row["run"])] for row in rows.values()]
+    return list_table(header, body)
+
+
+def bench_sections(benches, rows):
+    blocks = []
+    for bench in benches:
+        text = textwrap.fill(f"{' '.join(bench.setup.split())} The testbench is ``{bench.deck}``.", 78)
+        blocks.append(f"{bench.title}\n{'-' * len(bench.title)}\n\n{text}\n\n"
+                      f"{bench_table(bench, rows)}")
+    return "\n\n\n".join(blocks)
 
 
 def spec_table(rows):
@@ -494,14 +438,100 @@ def signoff_table(rows):
     return list_table(["Check", "Item", "State", "Detail"], body, [12, 28, 10, 50])
 
 
+def comparison_rows(entry, area, run, rows, kit_rows, kit_table):
+    """Area and every figure that the cell and the kit pair share, at the kit's corners."""
+    kit = entry.kit
+    labels = {figure.name: figure for figure in entry.figures}
+    shared = [figure.name for bench in kit.benches for figure in bench.figures
+              if figure.name in labels]
+    if not shared:
+        raise DatasheetError(f"the kit comparison of {entry.name} shares no figure with the cell")
+    body = []
+    for corner in kit.corners:
+        if corner not in rows or corner not in kit_rows:
+            raise DatasheetError(f"corner {corner} of the kit comparison is missing from a table")
+        cell_row, kit_row = rows[corner], kit_rows[corner]
+        body.append([escape(corner), "Area (um²)", f"{area:g}", f"{kit_row['area_um2']:g}",
+                     f"{kit_row['area_um2'] / area:.3g}",
+                     f"LVS of signoff run {escape(run)}, kit LEF"])
+        for name in shared:
+            figure = labels[name]
+            ours, theirs = cell_row[name], kit_row[name]
+            ratio = f"{theirs / ours:.3g}" if ours else "n/a"
+            body.append([escape(corner), heading(figure.label, figure.unit), f"{ours:g}",
+                         f"{theirs:g}", ratio,
+                         f"runs {escape(cell_row['run'])} and {escape(kit_row['run'])}"])
+    header = ["Corner", "Quantity", entry.name, escape(kit.title), "Kit over cell", "Source"]
+    return list_table(header, body, [8, 24, 12, 14, 10, 32])
+
+
+def comparison_section(entry, area, run, rows, root, kit_table):
+    if entry.kit is None:
+        return ""
+    kit = entry.kit
+    figures = ["area_um2"] + [figure.name for bench in kit.benches for figure in bench.figures]
+    _, kit_rows, source = table(figures, root / kit_table)
+    setup = textwrap.fill(" ".join(kit.setup.split()), 78)
+    intro = textwrap.fill(
+        f"The table below sets {entry.name} beside a {kit.title} at {', '.join(kit.corners)}. "
+        f"The {entry.name} figures come from its netlist extracted by signoff, and the kit "
+        f"figures from ``{kit_table}``, which jetcml/char generated from {escape(source)}. "
+        f"That netlist is a schematic one, with the junction areas of the devices and no "
+        f"wiring, so it favours the kit on delay and on the peaks of its current.", 78)
+    title = "Comparison with the kit"
+    return (f"{title}\n{'=' * len(title)}\n\n{setup}\n\n{intro}\n\n"
+            f"{comparison_rows(entry, area, run, rows, kit_rows, kit_table)}\n\n\n")
+
+
+def transfer_section(entry, curve):
+    if curve is None:
+        return ""
+    corner = curve.corner
+    setup = textwrap.fill(" ".join(entry.transfer_setup.split()), 78)
+    title = "Transfer curve"
+    return (f"{title}\n{'=' * len(title)}\n\n"
+            f"The figure shows the DC transfer of the extracted cell at the {corner.name} corner.\n"
+            f"{setup}\n\n"
+            f".. figure:: {curve.image}\n"
+            f"   :alt: DC transfer curve of {entry.name}\n\n"
+            f"   Differential output against differential input of ``{curve.netlist}`` at\n"
+            f"   {corner.name} ({corner.vdd:g} V, {corner.temp:g} °C), simulated by ngspice with\n"
+            f"   ``{curve.bench}`` at commit {escape(curve.run)}.\n")
+
+
+def number_sections(text):
+    """Number the section titles (= underline) and their subsections (- underline)."""
+    lines = text.split("\n")
+    section = subsection = 0
+    for index in range(len(lines) - 1):
+        line, below = lines[index], lines[index + 1]
+        if not line.strip() or len(below) != len(line) or len(set(below)) != 1:
+            continue
+        if index > 0 and lines[index - 1].strip():
+            continue
+        if below[0] == "=":
+            section, subsection = section + 1, 0
+            number = f"{section}"
+        elif below[0] == "-":
+            subsection += 1
+            number = f"{section}.{subsection}"
+        else:
+            continue
+        lines[index] = f"{number} {line}"
+        lines[index + 1] = below[0] * len(lines[index])
+    return "\n".join(lines)
+
+
 def render(cell, transfer, root=".", table_path=None, report_path=REPORT, limits=LIMITS,
-           run=None):
+           run=None, kit_table=None):
     """Page text of one cell. transfer(cell) draws the curve and returns its Transfer."""
-    entry = cell_entry(cell)
     root = Path(root)
+    entry = cell_entry(cell, root)
     cdl_path = f"cells/{cell}/{cell}.cdl"
     lef_path = f"lef/{cell}.lef"
     table_path = table_path or f"tables/{cell}.csv"
+    if entry.kit is not None:
+        kit_table = kit_table or f"tables/{entry.kit.name}.csv"
 
     if run is None:
         try:
@@ -509,46 +539,47 @@ def render(cell, transfer, root=".", table_path=None, report_path=REPORT, limits
         except CharError as error:
             raise DatasheetError(str(error)) from None
     data = report(cell, root / report_path)
-    columns, rows, source = table(cell, root / table_path)
+    columns, rows, source = table([figure.name for figure in entry.figures], root / table_path)
     area = data["figures"][f"{cell}.area_um2"]
+    try:
+        size = lef_size(root / lef_path, cell)
+        port_rows = ports(entry, root / cdl_path, root / lef_path)
+    except CharError as error:
+        raise DatasheetError(str(error)) from None
     tables = {
-        "ports":   ports_table(ports(cell, root / cdl_path, root / lef_path)),
-        "devices": devices_table(schematic_devices(root / cdl_path, cell)),
-        "layout":  layout_table(cell, lef_size(root / lef_path, cell), area, lef_path, run),
-        "corners": corners_table(columns, rows),
-        "spec":    spec_table(spec_rows(cell, root / limits, data, report_path)),
-        "signoff": signoff_table(signoff_items(cell, data, report_path)),
+        "ports":      ports_table(port_rows),
+        "devices":    devices_table(schematic_devices(root / cdl_path, cell)),
+        "layout":     layout_table(cell, size, area, lef_path, run),
+        "corners":    corners_table(columns, rows),
+        "benches":    bench_sections(entry.benches, rows),
+        "comparison": comparison_section(entry, area, run, rows, root, kit_table),
+        "spec":       spec_table(spec_rows(entry, root / limits, data, report_path)),
+        "signoff":    signoff_table(signoff_items(cell, data, report_path)),
     }
 
     # the curve is drawn last, once every other input has been read
-    curve = transfer(cell)
-    corner = curve.corner
+    curve = transfer(cell) if entry.transfer_bench else None
 
     # the template opens with its own banner, which the page leaves out
     template = TEMPLATE.read_text().split("\n\n", 1)[1]
     title = f"{cell}, {entry.summary}"
-    return Template(template).substitute(
+    page = Template(template).substitute(
         tables,
         title=title,
         rule="=" * len(title),
         cell=cell,
-        function=textwrap.fill(entry.function, 78),
+        function=textwrap.fill(" ".join(entry.function.split()), 78),
+        bias=textwrap.fill(" ".join(entry.bias.split()), 78),
         cdl=cdl_path,
         lef=lef_path,
         table=table_path,
         source=escape(source),
         limits=limits,
-        bench=entry.bench,
+        bench=entry.signoff_bench,
         run=escape(run),
-        image=curve.image,
-        transfer_bench=curve.bench,
-        transfer_netlist=curve.netlist,
-        transfer_setup=textwrap.fill(entry.transfer_setup, 78),
-        corner=corner.name,
-        corner_vdd=f"{corner.vdd:g}",
-        corner_temp=f"{corner.temp:g}",
-        transfer_run=escape(curve.run),
+        transfer=transfer_section(entry, curve),
     )
+    return number_sections(page).rstrip("\n") + "\n"
 
 
 # ------------------------------------------------------------------ command line
@@ -556,6 +587,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jetcml.datasheet")
     parser.add_argument("cell")
     parser.add_argument("--table", help="default: tables/CELL.csv")
+    parser.add_argument("--kit-table", help="default: tables/KIT.csv of the cell's kit comparison")
     parser.add_argument("--report", default=REPORT)
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--netlist", help="default: build/extracted/CELL.spice")
@@ -572,7 +604,7 @@ def main(argv=None):
 
     try:
         page = render(args.cell, transfer, table_path=args.table, report_path=args.report,
-                      limits=args.limits)
+                      limits=args.limits, kit_table=args.kit_table)
     except DatasheetError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1

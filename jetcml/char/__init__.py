@@ -96,6 +96,29 @@ def bench_body(bench_path):
     return "\n".join(lines[1:]) + "\n"
 
 
+def resolve_includes(body, folder):
+    """Relative .include paths of a bench, taken from the bench's folder."""
+    lines = []
+    for line in body.splitlines():
+        words = line.split(None, 1)
+        if len(words) == 2 and words[0].lower() == ".include" and not Path(words[1].strip()).is_absolute():
+            target = (Path(folder) / words[1].strip()).resolve()
+            if not target.is_file():
+                raise CharError(f"include {words[1].strip()} of the bench is missing")
+            line = f".include {target}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def with_max_step(text, step):
+    """The deck with its maximum time step, a .csparam maxstep line, set to step."""
+    pattern = re.compile(r"^\.csparam\s+maxstep\s*=\s*\S+\s*$", re.MULTILINE | re.IGNORECASE)
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise CharError(f"the deck sets maxstep {len(found)} times, not once")
+    return pattern.sub(f".csparam maxstep = {step}", text)
+
+
 def deck_text(corner, netlist, bench_path, title=None):
     models = pdk_root() / MODELS
     netlist = Path(netlist)
@@ -110,7 +133,7 @@ def deck_text(corner, netlist, bench_path, title=None):
         f".param vdd = {corner.vdd:g}",
         f".include {netlist.resolve()}",
     ]
-    return "\n".join(header) + "\n" + bench_body(bench_path)
+    return "\n".join(header) + "\n" + resolve_includes(bench_body(bench_path), Path(bench_path).parent)
 
 
 def run_deck(text, workdir, timeout=TIMEOUT_S):
@@ -194,20 +217,38 @@ def check_bisection(steps, reported_ghz, low=TOGGLE_LOW_GHZ, high=TOGGLE_HIGH_GH
 
 
 # ------------------------------------------------------------------ tables
-def characterise(netlist, bench_path, corners, names, workroot, workers=None):
-    workroot = Path(workroot)
-    workers = max(1, min(len(corners), workers or os.cpu_count() or 1))
+def run_bench(corner, netlist, bench, workdir):
+    """Figures of one bench at one corner; a supply bench's come from its waveform."""
+    from . import supply
 
-    def one(corner):
-        log = run_deck(deck_text(corner, netlist, bench_path), workroot / corner.name)
-        figures = parse_figures(log, names)
+    workdir = Path(workdir)
+    log = run_deck(deck_text(corner, netlist, bench.deck), workdir)
+    if bench.supply is None:
+        figures = parse_figures(log, bench.names)
         if "toggle_ghz" in figures:
             check_bisection(parse_steps(log), figures["toggle_ghz"])
         return figures
+    window = parse_figures(log, supply.WINDOW)
+    times, values = supply.read_waveform(workdir / bench.supply)
+    return supply.figures(times, values, window["window_from_s"], window["window_to_s"], corner.vdd)
+
+
+def characterise(netlist, benches, corners, workroot, workers=None):
+    """Every bench at every corner, one folder and one ngspice thread a run."""
+    workroot = Path(workroot)
+    jobs = [(corner, bench) for corner in corners for bench in benches]
+    workers = max(1, min(len(jobs), workers or os.cpu_count() or 1))
+
+    def one(job):
+        corner, bench = job
+        return run_bench(corner, netlist, bench, workroot / corner.name / Path(bench.deck).stem)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(one, corners))
-    return dict(zip([corner.name for corner in corners], results))
+        results = list(pool.map(one, jobs))
+    figures = {corner.name: {} for corner in corners}
+    for (corner, _), found in zip(jobs, results):
+        figures[corner.name].update(found)
+    return figures
 
 
 def current_run():
@@ -222,9 +263,13 @@ def current_run():
     return commit + ("+" if dirty else "")
 
 
+CORNER_COLUMNS = ["corner", "process", "res", "cap", "vdd_v", "temp_c"]
+TEXT_COLUMNS = ("corner", "process", "res", "cap", "run")
+
+
 def write_table(path, source, corners, names, results, run):
     """Write the rows of these corners, keeping rows of other corners already there."""
-    columns = ["corner", "process", "vdd_v", "temp_c"] + list(names) + ["run"]
+    columns = CORNER_COLUMNS + list(names) + ["run"]
     rows = {}
     path = Path(path)
     if path.is_file():
@@ -240,7 +285,8 @@ def write_table(path, source, corners, names, results, run):
         missing = [name for name in names if name not in figures]
         if missing:
             raise CharError(f"corner {corner.name} lacks {', '.join(missing)}")
-        row = [corner.name, corner.process, f"{corner.vdd:g}", f"{corner.temp:g}"]
+        row = [corner.name, corner.process, corner.res, corner.cap, f"{corner.vdd:g}",
+               f"{corner.temp:g}"]
         row += [f"{figures[name]:.4g}" for name in names] + [run]
         rows[corner.name] = row
     order = ["tt", "ss", "ff", "sf", "fs"]
@@ -259,7 +305,8 @@ def read_table(path):
     if len(lines) < 3 or not lines[0].startswith("# generated by jetcml/char"):
         raise CharError(f"table {path} is garbled")
     columns = lines[1].split(",")
-    if columns[:4] != ["corner", "process", "vdd_v", "temp_c"] or columns[-1] != "run":
+    if columns[:len(CORNER_COLUMNS)] != CORNER_COLUMNS or columns[-1] != "run" \
+            or len(set(columns)) != len(columns):
         raise CharError(f"table {path} has garbled columns")
     rows = {}
     for line in lines[2:]:
@@ -267,7 +314,9 @@ def read_table(path):
         if len(cells) != len(columns):
             raise CharError(f"table {path} has a garbled row: {line!r}")
         row = dict(zip(columns, cells))
-        for name in columns[2:-1]:
+        for name in columns:
+            if name in TEXT_COLUMNS:
+                continue
             try:
                 row[name] = float(row[name])
             except ValueError:

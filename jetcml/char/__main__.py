@@ -5,37 +5,60 @@
 import argparse
 import sys
 
+from jetcml import abstract, cells
+
 from . import CharError, characterise, current_run, load_corners, select_corners, write_table
 
-# ------------------------------------------------------------------ cells
-# figures of each cell's bench, in table order
-BENCHES = {
-    "cml_buf": ("benches/buf.sp", ["swing_mv", "tail_ua", "gain_vv", "delay_ps", "toggle_ghz"]),
-}
+
+def kit_area(kit):
+    """Sum of the kit cells' LEF areas, in um2."""
+    path = cells.expand(kit.lef)
+    total = 0.0
+    for name in kit.cells:
+        width, height = abstract.lef_size(path, name)
+        total += width * height
+    return total
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jetcml.char")
     parser.add_argument("cell")
-    parser.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    parser.add_argument("--kit", action="store_true",
+                        help="the kit comparison of the cell's description file")
+    parser.add_argument("--corners", nargs="+", help="default: tt ss, or the kit comparison's")
     parser.add_argument("--netlist", help="default: build/extracted/CELL.spice")
     parser.add_argument("--limits", default="signoff/jetcml.limits.toml")
-    parser.add_argument("--out", help="default: tables/CELL.csv")
+    parser.add_argument("--out", help="default: tables/CELL.csv or tables/KIT.csv")
     parser.add_argument("--work", default="build/char")
     parser.add_argument("--workers", type=int)
     args = parser.parse_args(argv)
 
     try:
-        if args.cell not in BENCHES:
-            raise CharError(f"cell {args.cell} has no bench")
-        bench, names = BENCHES[args.cell]
-        netlist = args.netlist or f"build/extracted/{args.cell}.spice"
-        corners = select_corners(load_corners(args.limits), args.corners)
+        cell = cells.load(args.cell)
+        if args.kit:
+            if cell.kit is None:
+                raise CharError(f"cell {args.cell} has no kit comparison")
+            subject, benches = cell.kit.name, cell.kit.benches
+            shown = args.netlist or cell.kit.netlist
+            netlist = cells.expand(shown)
+            names = [figure.name for bench in benches for figure in bench.figures]
+            corner_names = args.corners or list(cell.kit.corners)
+            extra = {"area_um2": kit_area(cell.kit)}
+        else:
+            subject, benches = args.cell, cell.benches
+            shown = netlist = args.netlist or f"build/extracted/{args.cell}.spice"
+            names = [figure.name for figure in cell.figures]
+            corner_names = args.corners or ["tt", "ss"]
+            extra = {}
+        corners = select_corners(load_corners(args.limits), corner_names)
         run = current_run()
-        results = characterise(netlist, bench, corners, names, f"{args.work}/{args.cell}",
+        results = characterise(netlist, benches, corners, f"{args.work}/{subject}",
                                workers=args.workers)
-        write_table(args.out or f"tables/{args.cell}.csv", f"{netlist} with {bench}",
-                    corners, names, results, run)
+        for figures in results.values():
+            figures.update(extra)
+        decks = ", ".join(bench.deck for bench in benches)
+        write_table(args.out or f"tables/{subject}.csv", f"{shown} with {decks}",
+                    corners, list(extra) + names, results, run)
     except CharError as error:
         print(f"char: error: {error}", file=sys.stderr)
         return 1

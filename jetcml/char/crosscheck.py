@@ -10,8 +10,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from jetcml import cells
+
 from . import (MODELS, TOGGLE_SWING_MV, CharError, current_run, deck_text, load_corners,
-               parse_figures, pdk_root, read_table, run_deck, select_corners)
+               parse_figures, pdk_root, read_table, run_deck, select_corners, with_max_step)
+from . import supply
 from .netlist import devices, elements, spice_number
 
 # ------------------------------------------------------------------ windows
@@ -22,6 +25,18 @@ WINDOWS = {
     "tail_ua":   (0.90, 1.25),  # tail Vds at balance is below the diode's, so the tail runs short
     "gain_vv":   (0.85, 1.15),  # R is taken at 1 GHz, the bench gain at 1 MHz
     "delay_ps":  (0.70, 1.10),  # driver edges are slow ramps, not steps, so the bench delay is longer
+    "cin_ff":    (0.80, 1.25),  # gate and wiring capacitance, with the Miller share left out
+    "idd_mean_ua": (0.95, 1.05),  # tail current at balance against the mean under data
+    "idd_rms_ua":  (0.98, 1.02),  # Parseval sum of the FFT bins of the same window
+}
+
+# 5 ps step of CI against a 1 ps run, made outside CI with --fine-step
+FINE_STEP    = "1p"
+FINE_SUFFIX  = "_1ps"
+FINE_WINDOWS = {
+    "idd_mean_ua": (0.99, 1.01),
+    "idd_pp_ua":   (0.97, 1.03),
+    "idd_rms_ua":  (0.97, 1.03),
 }
 
 # ------------------------------------------------------------------ settings
@@ -36,7 +51,9 @@ DUT           = "xdut"
 LIMITS        = "signoff/jetcml.limits.toml"
 WORK          = "build/crosscheck"
 COLUMNS       = ["corner", "figure", "table", "estimate", "ratio", "low", "high", "result", "run"]
-CHECK_FIGURES = ["gm_pair_s", "z_hz", "z_real_ohm", "z_imag_ohm", "swing_at_mv", "swing_above_mv"]
+CHECK_FIGURES = ["gm_pair_s", "cgate_pair_f", "z_hz", "z_real_ohm", "z_imag_ohm", "swing_at_mv",
+                 "swing_above_mv"]
+FFT_POINTS    = 2 ** 17
 
 # ------------------------------------------------------------------ cells
 CELLS = {
@@ -113,6 +130,17 @@ def reference_current(text, where):
             raise CheckError(f"{where}: {words[0]} gives no current into {TAIL_GATE}")
         return amps
     raise CheckError(f"{where} holds no current source into {TAIL_GATE}")
+
+
+def wiring_capacitance(text, where, cell, net):
+    """Sum of the extracted capacitors of the cell that touch the net."""
+    total = 0.0
+    for words in elements(text, where, cell):
+        if words[0][0].lower() != "c" or len(words) < 4:
+            continue
+        if net.lower() in (words[1].lower(), words[2].lower()):
+            total += spice_number(words[3], f"{where}: {words[0]}")
+    return total
 
 
 def pair_fingers(found, where):
@@ -211,7 +239,11 @@ def check_deck(corner, netlist, bench, toggle_ghz, fingers):
     title, rest = text.split("\n", 1)
     gm = [".control", "op", "let gm_pair = 0"]
     gm += [f"let gm_pair = gm_pair + @n.{DUT}.{name.lower()}.n{MOS_MODEL}[gm]" for name in fingers]
-    gm += ['echo "gm_pair_s = $&gm_pair"', ".endc"]
+    # PSP gives the intrinsic gate capacitance and both overlaps apart
+    gm += ["let cgate = 0"]
+    gm += [f"let cgate = cgate + @n.{DUT}.{name.lower()}.n{MOS_MODEL}[{part}]"
+           for name in fingers for part in ("cgg", "cgsol", "cgdol")]
+    gm += ['echo "gm_pair_s = $&gm_pair"', 'echo "cgate_pair_f = $&cgate"', ".endc"]
     lines = [title, f".csparam toggle_hz = {toggle_ghz * 1e9:.6g}"] + gm
     return "\n".join(lines) + "\n" + rest
 
@@ -226,6 +258,8 @@ class Inputs:
     bench: Path
     check: Path
     rows: dict
+    supply: object
+    wiring_f: float
     load: tuple
     tail_aspect: float
     reference_aspect: float
@@ -246,7 +280,7 @@ def read_inputs(cell, table, corner_names, netlist=None):
             raise CheckError(f"{path} is missing")
 
     columns, rows = read_table(table)
-    needed = list(WINDOWS) + ["toggle_ghz"]
+    needed = list(WINDOWS) + ["toggle_ghz", "idd_pp_ua"]
     missing = [name for name in needed if name not in columns]
     if missing:
         raise CheckError(f"table {table} has no {', '.join(missing)}")
@@ -257,11 +291,14 @@ def read_inputs(cell, table, corner_names, netlist=None):
     cdl_found = devices(Path(files["cdl"]).read_text(), files["cdl"], cell)
     bench_text = Path(files["bench"]).read_text()
     bench_found = devices(bench_text, files["bench"])
-    netlist_found = devices(netlist.read_text(), str(netlist), cell)
+    netlist_text = netlist.read_text()
+    netlist_found = devices(netlist_text, str(netlist), cell)
     return Inputs(
         cell=cell, table=Path(table), netlist=netlist, cdl=Path(files["cdl"]),
         bench=Path(files["bench"]), check=Path(files["check"]),
         rows={name: rows[name] for name in corner_names},
+        supply=supply_bench(cells.load(cell).benches, cell),
+        wiring_f=wiring_capacitance(netlist_text, str(netlist), cell, PAIR_GATE),
         load=load_size(cdl_found, files["cdl"]),
         tail_aspect=gate_aspect(cdl_found, TAIL_GATE, files["cdl"]),
         reference_aspect=gate_aspect(bench_found, TAIL_GATE, files["bench"]),
@@ -270,9 +307,49 @@ def read_inputs(cell, table, corner_names, netlist=None):
     )
 
 
+def supply_bench(benches, name):
+    found = [bench for bench in benches if bench.supply is not None]
+    if len(found) != 1:
+        raise CheckError(f"{name} has {len(found)} supply benches, not one")
+    return found[0]
+
+
 def matches_corner(row, corner):
-    return (row["process"] == corner.process and math.isclose(row["vdd_v"], corner.vdd)
+    return (row["process"] == corner.process and row["res"] == corner.res
+            and row["cap"] == corner.cap and math.isclose(row["vdd_v"], corner.vdd)
             and math.isclose(row["temp_c"], corner.temp))
+
+
+# ------------------------------------------------------------------ supply
+def supply_run(corner, netlist, bench, workdir, step=None):
+    """The waveform and window of a supply bench, at its own step or the one given."""
+    text = deck_text(corner, netlist, bench.deck)
+    if step is not None:
+        text = with_max_step(text, step)
+    log = run_deck(text, workdir)
+    window = parse_figures(log, supply.WINDOW)
+    times, values = supply.read_waveform(Path(workdir) / bench.supply)
+    return times, values, window["window_from_s"], window["window_to_s"]
+
+
+def supply_rows(name, row, times, values, start, stop):
+    """Mean against the tail current at balance, RMS against the FFT of the window."""
+    found = supply.figures(times, values, start, stop, row["vdd_v"])
+    if not math.isclose(found["idd_rms_ua"], row["idd_rms_ua"], rel_tol=1e-3):
+        raise CheckError(f"{name}: the supply run gives an RMS of {found['idd_rms_ua']:.4g} uA, "
+                         f"the table {row['idd_rms_ua']:.4g} uA")
+    return [
+        compare(name, "idd_mean_ua", row["idd_mean_ua"], row["tail_ua"]),
+        compare(name, "idd_rms_ua", row["idd_rms_ua"],
+                supply.parseval_rms(times, values, start, stop, FFT_POINTS)),
+    ]
+
+
+def step_rows(name, row, fine, prefix=""):
+    """Table figures at the CI step against the same bench at the fine step."""
+    windows = {prefix + figure + FINE_SUFFIX: window for figure, window in FINE_WINDOWS.items()}
+    return [compare(name, prefix + figure + FINE_SUFFIX, row[figure], fine[figure], windows)
+            for figure in FINE_WINDOWS]
 
 
 # ------------------------------------------------------------------ one corner
@@ -291,6 +368,7 @@ def check_corner(inputs, corner, workroot):
 
     log = run_deck(check_deck(corner, inputs.netlist, inputs.check, row["toggle_ghz"], inputs.fingers),
                    work / inputs.check.stem)
+    waveform = supply_run(corner, inputs.netlist, inputs.supply, work / Path(inputs.supply.deck).stem)
     figures = parse_figures(log, CHECK_FIGURES)
     resistance, capacitance = output_rc(complex(figures["z_real_ohm"], figures["z_imag_ohm"]),
                                         figures["z_hz"])
@@ -302,7 +380,9 @@ def check_corner(inputs, corner, workroot):
                 tail_estimate(inputs.reference_ua, inputs.tail_aspect, inputs.reference_aspect)),
         compare(name, "gain_vv", row["gain_vv"], gain_estimate(figures["gm_pair_s"], resistance)),
         compare(name, "delay_ps", row["delay_ps"], delay_estimate(resistance, capacitance)),
+        compare(name, "cin_ff", row["cin_ff"], (figures["cgate_pair_f"] + inputs.wiring_f) * 1e15),
     ]
+    rows += supply_rows(name, row, *waveform)
     rows += toggle_rows(name, row["toggle_ghz"], figures["swing_at_mv"], figures["swing_above_mv"])
     return rows
 
@@ -316,7 +396,56 @@ def crosscheck(cell, table, corner_names, netlist=None, limits=LIMITS, workroot=
     return inputs, [row for rows in results for row in rows]
 
 
+def fine_step(cell, table, corner_names, netlist=None, kit_table=None, limits=LIMITS,
+              workroot=WORK, workers=None):
+    """Rows of the supply benches of the cell and its kit comparison at the fine step."""
+    entry = cells.load(cell)
+    corners = load_corners(limits)
+    netlist = Path(netlist or f"build/extracted/{cell}.spice")
+    _, rows = read_table(table)
+    jobs = [(corner, netlist, supply_bench(entry.benches, cell), rows, "")
+            for corner in select_corners(corners, corner_names)]
+    if entry.kit is not None:
+        _, kit_rows = read_table(kit_table or f"tables/{entry.kit.name}.csv")
+        jobs += [(corner, Path(cells.expand(entry.kit.netlist)),
+                  supply_bench(entry.kit.benches, entry.kit.name), kit_rows, "kit_")
+                 for corner in select_corners(corners, entry.kit.corners)]
+    for corner, _, _, table_rows, prefix in jobs:
+        if corner.name not in table_rows or not matches_corner(table_rows[corner.name], corner):
+            raise CheckError(f"{prefix}table has no row made at corner {corner.name}")
+
+    def one(job):
+        corner, path, bench, table_rows, prefix = job
+        work = Path(workroot) / f"{cell}_fine" / f"{prefix}{corner.name}"
+        times, values, start, stop = supply_run(corner, path, bench, work, FINE_STEP)
+        found = supply.figures(times, values, start, stop, corner.vdd)
+        return step_rows(corner.name, table_rows[corner.name], found, prefix)
+
+    workers = max(1, min(len(jobs), workers or len(jobs)))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(one, jobs))
+    return [row for found in results for row in found]
+
+
 # ------------------------------------------------------------------ report
+def kept_lines(path):
+    """Fine-step lines of an earlier report, which a run without --fine-step keeps."""
+    path = Path(path)
+    if not path.is_file():
+        return []
+    lines = path.read_text().splitlines()
+    if len(lines) < 2 or lines[1] != ",".join(COLUMNS):
+        raise CheckError(f"report {path} is garbled")
+    kept = []
+    for line in lines[2:]:
+        words = line.split(",")
+        if len(words) != len(COLUMNS) or words[7] not in ("pass", "fail"):
+            raise CheckError(f"report {path} has a garbled line: {line!r}")
+        if words[1].endswith(FINE_SUFFIX):
+            kept.append(line)
+    return kept
+
+
 def bound(value):
     return "" if value is None else f"{value:g}"
 
@@ -327,11 +456,12 @@ def csv_line(row, run):
     return ",".join(cells)
 
 
-def write_report(path, inputs, rows, run):
-    sources = [inputs.table, inputs.netlist, inputs.cdl, inputs.bench, inputs.check]
+def write_report(path, inputs, rows, run, kept=()):
+    sources = [inputs.table, inputs.netlist, inputs.cdl, inputs.bench, inputs.check,
+               inputs.supply.deck]
     lines = [f"# generated by jetcml/char/crosscheck.py from {', '.join(map(str, sources))}, do not edit",
              ",".join(COLUMNS)]
-    lines += [csv_line(row, run) for row in rows]
+    lines += [csv_line(row, run) for row in rows] + list(kept)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -358,19 +488,30 @@ def main(argv=None):
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--work", default=WORK)
     parser.add_argument("--workers", type=int)
+    parser.add_argument("--fine-step", action="store_true",
+                        help=f"also run the supply benches at a {FINE_STEP}s step; otherwise the "
+                             "fine-step rows of --out are kept")
+    parser.add_argument("--kit-table", help="default: tables/KIT.csv of the kit comparison")
     args = parser.parse_args(argv)
 
     try:
         run = current_run()
+        kept = [] if args.fine_step else kept_lines(args.out)
         inputs, rows = crosscheck(args.cell, args.table, args.corners, args.netlist, args.limits,
                                   args.work, args.workers)
-        write_report(args.out, inputs, rows, run)
+        if args.fine_step:
+            rows += fine_step(args.cell, args.table, args.corners, args.netlist, args.kit_table,
+                              args.limits, args.work, args.workers)
+        write_report(args.out, inputs, rows, run, kept)
     except CharError as error:
         print(f"crosscheck: error: {error}", file=sys.stderr)
         return 1
     for row in rows:
         print(describe(row))
-    return 0 if all(row.passed for row in rows) else 1
+    for line in kept:
+        print(f"kept from an earlier run: {line}")
+    passed = all(row.passed for row in rows) and all(",pass," in line for line in kept)
+    return 0 if passed else 1
 
 
 if __name__ == "__main__":

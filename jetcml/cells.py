@@ -1,0 +1,156 @@
+# ==============================================================================
+# cells.py    cell description files: text, benches, kit comparison
+# ==============================================================================
+
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from jetcml.char import CharError
+from jetcml.char.supply import FIGURES as SUPPLY_FIGURES
+
+
+class CellFileError(CharError):
+    pass
+
+
+@dataclass(frozen=True)
+class Figure:
+    name: str
+    label: str
+    unit: str
+
+
+@dataclass(frozen=True)
+class Bench:
+    deck: str
+    title: str
+    setup: str
+    figures: tuple
+    supply: str | None = None
+
+    @property
+    def names(self):
+        return [figure.name for figure in self.figures]
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    title: str
+    netlist: str
+    lef: str
+    cells: tuple
+    corners: tuple
+    setup: str
+    benches: tuple
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    summary: str
+    function: str
+    bias: str
+    signoff_bench: str
+    pins: dict
+    benches: tuple
+    transfer_bench: str | None
+    transfer_setup: str | None
+    kit: Kit | None
+
+    @property
+    def figures(self):
+        return [figure for bench in self.benches for figure in bench.figures]
+
+
+# ------------------------------------------------------------------ fields
+def field(table, key, where, kind=str, default=...):
+    if key not in table:
+        if default is ...:
+            raise CellFileError(f"{where} has no {key}")
+        return default
+    value = table[key]
+    if not isinstance(value, kind) or (kind is str and not value.strip()):
+        raise CellFileError(f"{where}: {key} is garbled")
+    return value
+
+
+def expand(path):
+    """A path with $PDK_ROOT, which must be set when it is used."""
+    if "$PDK_ROOT" in path and not os.environ.get("PDK_ROOT"):
+        raise CellFileError(f"{path} needs PDK_ROOT, which is not set")
+    return os.path.expandvars(path)
+
+
+def read_benches(entries, where):
+    if not isinstance(entries, list) or not entries:
+        raise CellFileError(f"{where} has no bench")
+    benches = []
+    seen = set()
+    for number, entry in enumerate(entries, start=1):
+        place = f"{where} bench {number}"
+        if not isinstance(entry, dict):
+            raise CellFileError(f"{place} is garbled")
+        figures = []
+        for item in field(entry, "figures", place, list):
+            if not isinstance(item, dict):
+                raise CellFileError(f"{place} has a garbled figure")
+            figure = Figure(field(item, "name", place), field(item, "label", place),
+                            field(item, "unit", place))
+            if figure.name in seen:
+                raise CellFileError(f"{place} repeats the figure {figure.name}")
+            seen.add(figure.name)
+            figures.append(figure)
+        if not figures:
+            raise CellFileError(f"{place} has no figure")
+        supply = field(entry, "supply", place, default=None)
+        if supply is not None and [figure.name for figure in figures] != SUPPLY_FIGURES:
+            raise CellFileError(f"{place} is a supply bench and must list {', '.join(SUPPLY_FIGURES)}")
+        benches.append(Bench(field(entry, "deck", place), field(entry, "title", place),
+                             field(entry, "setup", place), tuple(figures), supply))
+    return tuple(benches)
+
+
+def read_kit(table, where):
+    place = f"{where} [kit]"
+    cells = field(table, "cells", place, list)
+    corners = field(table, "corners", place, list)
+    if not cells or not all(isinstance(cell, str) for cell in cells):
+        raise CellFileError(f"{place}: cells is garbled")
+    if not corners or not all(isinstance(corner, str) for corner in corners):
+        raise CellFileError(f"{place}: corners is garbled")
+    return Kit(field(table, "name", place), field(table, "title", place),
+               field(table, "netlist", place), field(table, "lef", place), tuple(cells),
+               tuple(corners), field(table, "setup", place),
+               read_benches(table.get("bench"), place))
+
+
+# ------------------------------------------------------------------ file
+def load(cell, root="."):
+    path = Path(root) / "cells" / cell / f"{cell}.toml"
+    if not path.is_file():
+        raise CellFileError(f"cell {cell} has no description file {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CellFileError(f"{path} is garbled: {error}") from None
+    where = str(path)
+    pins = field(data, "pins", where, dict)
+    if not all(isinstance(text, str) and text.strip() for text in pins.values()):
+        raise CellFileError(f"{where}: a pin description is garbled")
+    transfer = field(data, "transfer", where, dict, default={})
+    kit = field(data, "kit", where, dict, default=None)
+    return Cell(
+        name=cell,
+        summary=field(data, "summary", where),
+        function=field(data, "function", where),
+        bias=field(data, "bias", where),
+        signoff_bench=field(data, "signoff_bench", where),
+        pins=pins,
+        benches=read_benches(data.get("bench"), where),
+        transfer_bench=field(transfer, "bench", f"{where} [transfer]", default=None),
+        transfer_setup=field(transfer, "setup", f"{where} [transfer]", default=None),
+        kit=read_kit(kit, where) if kit is not None else None,
+    )

@@ -19,27 +19,32 @@ template is described in `doc/template.rst`, and what is not built or not met ye
 ## 2. Tools
 
 The flow needs the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice, GNU make,
-Python 3.11 with the packages pinned in `pyproject.toml`, and `signoff`, the sign-off command of
-the project's machines. `signoff` judges every layout, netlist and figure; the project writes no
-check of its own for what it judges. Only a run whose last line is `SIGNOFF PASS` is signed off.
-A run that ends `SIGNOFF OPEN` has every failure on the pending list.
+Python 3.11 with its `venv` module, and `signoff`, the sign-off command of the project's
+machines. The Python packages pinned in `pyproject.toml` are installed by the Makefile's first
+step into a virtual environment in `build/venv`, from which every Python step of the flow runs.
+Nothing is installed into the system Python, which also carries the packages of `signoff`.
+
+`signoff` judges every layout, netlist and figure; the project writes no check of its own for
+what it judges. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends
+`SIGNOFF OPEN` has every failure on the pending list.
 
 ## 3. Commands
 
 On a fresh machine two commands do all the set-up and work:
 
-    make all     # layouts, LEF, extraction, tables, datasheets and signoff run signoff/jetcml.toml
+    make all     # virtual environment, layouts, LEF, extraction, tables, datasheets and signoff run signoff/jetcml.toml
     make test    # all of the above, then the pytest suite and the cross-checks of the tables
 
-`bash .ci/run` installs the packages that the flow uses and then runs `make test`.
-`make corners` adds the ff, sf and fs rows to the tables, and `make views` copies the rebuilt
-LEF, tables and datasheets into the committed folders.
+`bash .ci/run` installs the system packages that the flow uses and then runs `make test`.
+`make corners` adds the ff, sf and fs rows to the tables, `make steps` compares the supply
+benches at a 1 ps time step with the 5 ps step of CI, and `make views` copies the rebuilt LEF,
+tables and datasheets into the committed folders. The last three are run outside CI.
 
 ## 4. Layout of the repository
 
 | path          | contents                                              |
 |---------------|-------------------------------------------------------|
-| cells/CELL/   | schematic (CDL), layout source (KLayout Ruby), Verilog |
+| cells/CELL/   | schematic (CDL), layout source (KLayout Ruby), Verilog, description (TOML) |
 | template/     | row template shared by every layout                    |
 | jetcml/       | LEF writer, characterisation, checks, datasheets       |
 | benches/      | ngspice testbenches of the specification rows          |
