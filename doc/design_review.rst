@@ -6,19 +6,23 @@
 jetcml design review findings
 =============================
 
-This table holds every fault found in the design review of the architecture
-and in the second review of the plan (issue 3). Each row gives the failing
-case, the change made to the design, the test or run that will hold it, and
-its state at the first stage of the library. That stage builds the template,
-cml_buf with its bench and characterisation, its LEF and datasheet, the
-signoff configuration and CI. No other part exists yet, so most rows are held
-open by a row of signoff/pending, which CI prints on every run.
+These tables hold every fault found in the reviews of the jetcml design.
+They cover the design review of the architecture, its limits review, the
+probe of the S(f) method, the review of the plan filed as issue 3, and the
+second round of the design review, which took in the first cells and the
+next work. Each row gives the failing case, the change made to the design,
+the test or run that will hold it, and its state. The first stage of the
+library builds the template, cml_buf with its bench and characterisation, its
+LEF and datasheet, the signoff configuration and CI. No other part exists
+yet, so most rows are held open by a row of signoff/pending, which CI prints
+on every run.
 
-The failing cases were found by reading, hand calculation and short probes,
-and their figures are those of the reviews. They have not been repeated in
-this project. A row whose state is not built has no test yet, and nothing
-about its fix has been run. Section numbers in the tables are those of the
-jetcml architecture.
+The failing cases were found by reading, hand calculation, short probes and,
+in the second round, runs of the first stage. Their figures are those of the
+reviews and have not been repeated in this project, except for the one
+schematic run given for Q1. A row whose state is not built has no test yet,
+and nothing about its fix has been run. Section numbers in the tables are
+those of the jetcml architecture.
 
 
 1 Design review
@@ -216,14 +220,13 @@ faults after the design review. They are listed below.
      - Not built. ``plan:study:supply``
 
 
-4 Second review
-===============
+4 Plan review of issue 3
+========================
 
-Issue 3 holds a second review of the plan. Its three cases were found by
-reading and hand calculation, and none of them was simulated. S2 and S3 are
-not simulated yet because the supply study and cml2cmos are not built. S1 was shown by
-one schematic run, and it is held by a check on the netlists. No slice has
-been simulated. The cases
+Issue 3 holds a review of the plan. Its three cases were found by reading and
+hand calculation. Q2 and Q3 have not been simulated, because the supply study
+and cml2cmos are not built. Q1 was later shown by one schematic run, and it
+is held by a check on the netlists. No slice has been simulated. The cases
 are listed below.
 
 .. list-table::
@@ -235,7 +238,7 @@ are listed below.
      - Fix in the design
      - Test or run that will hold it
      - State
-   * - S1
+   * - Q1
      - Each cell bench makes VBN with a diode copy of that cell's tail, so
        any tail size draws 200 uA on its own bench. In a slice VBN comes
        from the unit tail device in cml_bias. With a 12/0.5 um tail in
@@ -256,7 +259,7 @@ are listed below.
        a 20/0.3 um diode, cml_buf drew 119 uA and swung 207 mV, against
        193 uA and 361 mV with the unit device in both places (run at commit
        eb7129f, corner tt).
-   * - S2
+   * - Q2
      - The supply study does not say what drives VBP. With a 20 mVpp tone
        on the VDD of divider p and VBP an ideal source to VSS, the load
        source-gate voltage moves by the full 20 mV. At about 0.5 V of
@@ -273,7 +276,7 @@ are listed below.
      - The supply study at tt and ss, with the bias current reported apart
        from the divider current.
      - Not built. ``plan:study:supply_bias``
-   * - S3
+   * - Q3
      - The Liberty input threshold of cml2cmos is a voltage that its CML
        input never crosses. At tt the input moves between 0.90 and 1.20 V,
        and a 50% threshold is 0.6 V. Driving the inputs rail to rail to get
@@ -287,3 +290,116 @@ are listed below.
      - cml2cmos characterisation at tt and ss with CML input levels, and
        the hand check of one arc against ngspice given for R8.
      - Not built. ``plan:cell:cml2cmos``
+
+
+5 Second round
+==============
+
+The second round of the design review checked the first stage by running it.
+It built a fresh clone with an empty HOME, ran the whole sign-off, probed the
+extracted cml_buf at ss and the latches on the schematic, planted three faults
+in cml_buf and compared cml_buf with the buffers of the kit. The changed plan
+and the next work orders were then read. The three planted faults were all
+caught by the sign-off. The work that will hold each finding is filed as
+follows:
+
+* issue 5, rival latches A and B
+* issue 8, a fresh machine from the README, and supply current on the cml_buf
+  datasheet
+* issue 9, a unit tail with headroom, and cml_buf on it
+* issue 10, cml_bias, the constant-gm bias with start-up and the VBP replica
+* issue 11, the slice, with cml_tap, and cml_bias driving cml_buf and both
+  dividers
+
+The six findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 26 23 15
+
+   * - Id
+     - Failing case
+     - Fix in the design
+     - Test or run that will hold it
+     - State
+   * - S1
+     - On a fresh clone with an empty HOME, make all stops because
+       matplotlib is missing, since the pinned packages were installed by
+       .ci/run alone. Installing the pinned NumPy with the system pip
+       replaces the NumPy of the sign-off tool, and the next signoff run
+       then fails on import.
+     - The Makefile makes a virtual environment with the pinned packages.
+       Nothing is installed into the Python of the sign-off tool.
+     - The two commands of the README (make all, make test) on a fresh
+       clone with an empty HOME, followed by signoff validate.
+     - Issue 8. The first step of the Makefile makes a virtual environment
+       under build/venv with the packages pinned in pyproject.toml, and
+       every Python step runs from it. .ci/run installs nothing into the
+       Python of the sign-off tool. RUN_S1
+   * - S2
+     - In its bench the extracted cml_buf at ss holds its tail only 23 mV
+       above vdss at balance (Vds 0.283 V, vdss 0.260 V), and in a slice at
+       230 uA no margin is left. No latch on the 15/0.5 um tail reaches the
+       margin of the locked slice row.
+     - The unit tail is chosen again for a vdss of at most about 0.18 V at
+       230 uA at ss (section 3.2.1), and every cell moves to the new device.
+     - The buf_tail_margin row at ss at a data crossing at 230 uA, and the
+       slice row.
+     - Not built. Issue 9 chooses the new unit tail and moves cml_buf onto
+       it. ``jetcml:spec:slice_tail_margin``
+   * - S3
+     - The PMOS load sized at tt (1.8/0.13 um) carries 134 uA at 0.3 V at
+       ss with its gate at 0 V. An ideal VBP replica then drives VBP to
+       -0.27 V to hold the swing, which cml_bias cannot do because it cannot
+       go below VSS. In the slice the p latch swings about 0.8 V.
+     - The PMOS loads are sized for ss, where 4 to 6 um keeps VBP at 0.10 to
+       0.23 V. Every VBP source stays between VSS and VDD, and its value is
+       printed.
+     - The div_p rows with a bounded replica, bias_replica_swing and
+       slice_swing_p.
+     - Not built. Issue 5 sizes the PMOS loads for ss and runs the div_p
+       rows with a bounded ideal replica that prints VBP. Issue 10 adds
+       bias_replica_swing and issue 11 adds slice_swing_p.
+       ``jetcml:spec:div_p_swing``, ``jetcml:spec:bias_replica_swing``,
+       ``jetcml:spec:slice_swing_p``
+   * - S4
+     - The headroom rows of the project, taken at 376 mV and at balance or
+       at 200 uA, read 45 to 50 mV better than the locked slice row. No work
+       order built that row, so a cell could pass every row of its bench and
+       fail the locked one.
+     - The headroom rows of each cell are taken at a data crossing at
+       230 uA with the swing of the real neighbour. The slice is a separate
+       work order.
+     - The slice bench with the least margin of every tail, compared once
+       with the bench of the cell at the current and swing of the slice.
+     - Not built. Issue 9 adds buf_tail_margin, issue 5 adds
+       latch_tail_margin at 230 uA with the real neighbour swing, and
+       issue 11 adds the slice bench and its one comparison with the bench
+       of the cell. ``jetcml:spec:slice_tail_margin``
+   * - S5
+     - A unit tail with a low vdss changes by 17 to 19 uA per 100 mV of Vds
+       near 0.3 V. On VBN with its drain at VDD the bias bench then reads
+       over 300 uA against a bias_itail maximum of 260, and a line change
+       of about 9% against a bias_line maximum of 5%.
+     - The bias bench holds the drain of the unit tail at the tail Vds of a
+       cell at that corner. The change with a drain that follows VDD is
+       given as a table figure.
+     - The bias bench rows, and the table figure as explained by the supply
+       study.
+     - Not built. Issue 10 builds the bias bench with the drain held at the
+       tail Vds of a cell and gives the change with a drain that follows
+       VDD as a table figure. ``jetcml:spec:bias_itail``,
+       ``jetcml:spec:bias_line``
+   * - S6
+     - Single-cell supply benches at a 1 ps step, at tt and ss and for the
+       kit pair as well, take the CI on two cores past 60 minutes. Only the
+       first stage had its CI time measured.
+     - A 5 ps step in CI, compared once with a 1 ps step outside CI. The
+       kit comparison runs at tt only, and every work order records its CI
+       time on two cores under taskset.
+     - The CI time in every closing note.
+     - Issue 8. The single-cell supply benches run at a 5 ps maximum step
+       in CI and were compared once with a 1 ps run outside CI, with the
+       difference in tables/cml_buf_check.csv. The kit comparison runs at
+       tt only. The CI time is recorded in every closing note, measured on
+       the CI machine under ``taskset -c 0,1``. RUN_S6

@@ -140,7 +140,7 @@ def load(cell, root="."):
     pins = field(data, "pins", where, dict)
     if not all(isinstance(text, str) and text.strip() for text in pins.values()):
         raise CellFileError(f"{where}: a pin description is garbled")
-    transfer = field(data, "transfer", where, dict, default={})
+    transfer = field(data, "transfer", where, dict, default=None)
     kit = field(data, "kit", where, dict, default=None)
     return Cell(
         name=cell,
@@ -150,7 +150,7 @@ def load(cell, root="."):
         signoff_bench=field(data, "signoff_bench", where),
         pins=pins,
         benches=read_benches(data.get("bench"), where),
-        transfer_bench=field(transfer, "bench", f"{where} [transfer]", default=None),
-        transfer_setup=field(transfer, "setup", f"{where} [transfer]", default=None),
+        transfer_bench=field(transfer, "bench", f"{where} [transfer]") if transfer else None,
+        transfer_setup=field(transfer, "setup", f"{where} [transfer]") if transfer else None,
         kit=read_kit(kit, where) if kit is not None else None,
     )

@@ -335,6 +335,12 @@ def draw_transfer(cell, image, workdir=None, limits=LIMITS, netlist=None):
 
 
 # ------------------------------------------------------------------ reStructuredText
+def wrap(text, width=78):
+    """Fill a paragraph, breaking only at spaces so that paths stay whole."""
+    return textwrap.fill(" ".join(text.split()), width, break_on_hyphens=False,
+                         break_long_words=False)
+
+
 def escape(text):
     text = re.sub(r"([\\*`|])", r"\\\1", str(text))
     # only an underscore at the edge of a word is markup
@@ -415,7 +421,7 @@ def bench_table(bench, rows):
 def bench_sections(benches, rows):
     blocks = []
     for bench in benches:
-        text = textwrap.fill(f"{' '.join(bench.setup.split())} The testbench is ``{bench.deck}``.", 78)
+        text = wrap(f"{bench.setup} The testbench is ``{bench.deck}``.")
         blocks.append(f"{bench.title}\n{'-' * len(bench.title)}\n\n{text}\n\n"
                       f"{bench_table(bench, rows)}")
     return "\n\n\n".join(blocks)
@@ -471,13 +477,13 @@ def comparison_section(entry, area, run, rows, root, kit_table):
     kit = entry.kit
     figures = ["area_um2"] + [figure.name for bench in kit.benches for figure in bench.figures]
     _, kit_rows, source = table(figures, root / kit_table)
-    setup = textwrap.fill(" ".join(kit.setup.split()), 78)
-    intro = textwrap.fill(
+    setup = wrap(kit.setup)
+    intro = wrap(
         f"The table below sets {entry.name} beside a {kit.title} at {', '.join(kit.corners)}. "
         f"The {entry.name} figures come from its netlist extracted by signoff, and the kit "
         f"figures from ``{kit_table}``, which jetcml/char generated from {escape(source)}. "
         f"That netlist is a schematic one, with the junction areas of the devices and no "
-        f"wiring, so it favours the kit on delay and on the peaks of its current.", 78)
+        f"wiring, so it favours the kit on delay and on the peaks of its current.")
     title = "Comparison with the kit"
     return (f"{title}\n{'=' * len(title)}\n\n{setup}\n\n{intro}\n\n"
             f"{comparison_rows(entry, area, run, rows, kit_rows, kit_table)}\n\n\n")
@@ -487,7 +493,7 @@ def transfer_section(entry, curve):
     if curve is None:
         return ""
     corner = curve.corner
-    setup = textwrap.fill(" ".join(entry.transfer_setup.split()), 78)
+    setup = wrap(entry.transfer_setup)
     title = "Transfer curve"
     return (f"{title}\n{'=' * len(title)}\n\n"
             f"The figure shows the DC transfer of the extracted cell at the {corner.name} corner.\n"
@@ -568,8 +574,8 @@ def render(cell, transfer, root=".", table_path=None, report_path=REPORT, limits
         title=title,
         rule="=" * len(title),
         cell=cell,
-        function=textwrap.fill(" ".join(entry.function.split()), 78),
-        bias=textwrap.fill(" ".join(entry.bias.split()), 78),
+        function=wrap(entry.function),
+        bias=wrap(entry.bias),
         cdl=cdl_path,
         lef=lef_path,
         table=table_path,

@@ -3,15 +3,17 @@
 # ==============================================================================
 
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from jetcml import char
-from jetcml.char import CharError
+from jetcml.char import CharError, supply
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "jetcml.limits.toml"
 NAMES = ["swing_mv", "tail_ua", "gain_vv", "delay_ps", "toggle_ghz"]
+HEADER = "corner,process,res,cap,vdd_v,temp_c,swing_mv,run"
 GOOD_LOG = """
 Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
 ymax                =  1.158560e+00 at=  2.449250e-09
@@ -177,6 +179,130 @@ def test_ngspice_figures_are_read(tmp_path):
     assert char.parse_figures(log, ["half_v"])["half_v"] == pytest.approx(0.5)
 
 
+# ------------------------------------------------------------------ includes
+def test_relative_include_is_taken_from_the_bench_folder(tmp_path):
+    (tmp_path / "data.inc").write_text("* data\n")
+    lines = char.resolve_includes("r1 a 0 1k\n.include data.inc\n.INCLUDE data.inc\n",
+                                  tmp_path).splitlines()
+    assert lines == ["r1 a 0 1k", f".include {(tmp_path / 'data.inc').resolve()}",
+                     f".include {(tmp_path / 'data.inc').resolve()}"]
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(CharError, match="none.inc"):
+        char.resolve_includes(".include none.inc\n", tmp_path)
+
+
+def test_absolute_include_stays(tmp_path):
+    line = f".include {LIMITS}"
+    assert char.resolve_includes(line + "\n", tmp_path / "elsewhere") == line + "\n"
+
+
+def test_supply_bench_includes_its_source_from_benches(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt x a\n.ends\n")
+    deck = char.deck_text(char.load_corners(LIMITS)["tt"], netlist,
+                          ROOT / "benches" / "buf_supply.sp")
+    assert f".include {(ROOT / 'benches' / 'prbs7.inc').resolve()}" in deck.splitlines()
+
+
+# ------------------------------------------------------------------ time step
+def test_max_step_replaces_its_one_line():
+    text = "* bench\n.csparam maxstep = 5p\n.csparam settle  = 5n\n.end\n"
+    assert char.with_max_step(text, "1p").splitlines() == [
+        "* bench", ".csparam maxstep = 1p", ".csparam settle  = 5n", ".end"]
+
+
+@pytest.mark.parametrize("text", [
+    "* bench\n.csparam settle = 5n\n.end\n",
+    "* bench\n.csparam maxstep = 5p\n.csparam maxstep = 2p\n.end\n",
+])
+def test_max_step_set_other_than_once_fails(text):
+    with pytest.raises(CharError, match="maxstep"):
+        char.with_max_step(text, "1p")
+
+
+def test_supply_bench_takes_the_fine_step(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt x a\n.ends\n")
+    deck = char.deck_text(char.load_corners(LIMITS)["tt"], netlist,
+                          ROOT / "benches" / "buf_supply.sp")
+    lines = char.with_max_step(deck, "1p").splitlines()
+    assert [line for line in lines if "maxstep" in line and "csparam" in line] == [
+        ".csparam maxstep = 1p"]
+
+
+# ------------------------------------------------------------------ benches
+# A resistor and a sine current source on a VDD source of their own, written out
+# as the supply benches write their waveform.
+PROBE_BENCH = """* supply probe bench
+vdut    vdut    0       {vdd}
+rload   vdut    0       10k
+isig    vdut    0       sin(0 10u 1g)
+.csparam maxstep = 5p
+
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+tran $&maxstep 10n 0 $&maxstep
+let idd = -i(vdut)
+wrdata WAVEFORM idd
+echo "window_from_s = 2e-9"
+echo "window_to_s = 1e-8"
+.endc
+
+.end
+"""
+
+
+def probe(tmp_path, waveform="supply.txt"):
+    bench = tmp_path / "probe.sp"
+    bench.write_text(PROBE_BENCH.replace("WAVEFORM", waveform))
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* no cell\n")
+    return SimpleNamespace(deck=str(bench), names=supply.FIGURES, supply="supply.txt"), netlist
+
+
+def test_supply_bench_figures_come_from_its_waveform(tmp_path):
+    bench, netlist = probe(tmp_path)
+    corner = char.load_corners(LIMITS)["ss"]
+    figures = char.run_bench(corner, netlist, bench, tmp_path / "run")
+    assert figures["idd_mean_ua"] == pytest.approx(1.08 / 10e3 * 1e6, rel=1e-3)
+    assert figures["idd_pp_ua"] == pytest.approx(20.0, rel=1e-2)
+    assert figures["idd_rms_ua"] == pytest.approx(10.0 / 2 ** 0.5, rel=1e-2)
+    assert figures["power_uw"] == pytest.approx(figures["idd_mean_ua"] * 1.08)
+
+
+def test_stale_waveform_of_an_earlier_run_fails(tmp_path):
+    bench, netlist = probe(tmp_path)
+    corner = char.load_corners(LIMITS)["tt"]
+    char.run_bench(corner, netlist, bench, tmp_path / "run")
+    bench, _ = probe(tmp_path, waveform="other.txt")
+    with pytest.raises(CharError):
+        char.run_bench(corner, netlist, bench, tmp_path / "run")
+
+
+def test_every_bench_runs_at_every_corner(tmp_path, monkeypatch):
+    ran = []
+
+    def run(corner, netlist, bench, workdir):
+        ran.append((corner.name, bench.deck, Path(workdir)))
+        return {name: corner.vdd for name in bench.names}
+
+    monkeypatch.setattr(char, "run_bench", run)
+    benches = [SimpleNamespace(deck="benches/one.sp", names=["first_v"], supply=None),
+               SimpleNamespace(deck="benches/two.sp", names=["second_v", "third_v"],
+                               supply=None)]
+    corners = char.select_corners(char.load_corners(LIMITS), ["tt", "ss"])
+    results = char.characterise("cell.spice", benches, corners, tmp_path, workers=3)
+    assert results == {"tt": {"first_v": 1.2, "second_v": 1.2, "third_v": 1.2},
+                       "ss": {"first_v": 1.08, "second_v": 1.08, "third_v": 1.08}}
+    assert sorted(ran) == sorted((corner, deck, tmp_path / corner / Path(deck).stem)
+                                 for corner in ("tt", "ss")
+                                 for deck in ("benches/one.sp", "benches/two.sp"))
+
+
 # ------------------------------------------------------------------ tables
 def results():
     return {"tt": dict(zip(NAMES, [358, 192.9, 1.537, 26.7, 9.23])),
@@ -189,10 +315,15 @@ def test_table_round_trip(tmp_path):
     char.write_table(table, "cell.spice with bench.sp", corners, NAMES, results(), "abc1234")
     text = table.read_text().splitlines()
     assert text[0].startswith("# generated by jetcml/char")
+    assert text[1] == ",".join(char.CORNER_COLUMNS + NAMES + ["run"])
     columns, rows = char.read_table(table)
+    assert columns[:6] == ["corner", "process", "res", "cap", "vdd_v", "temp_c"]
     assert columns[-1] == "run"
     assert rows["ss"]["delay_ps"] == pytest.approx(29.4)
     assert rows["tt"]["run"] == "abc1234"
+    assert (rows["ss"]["res"], rows["ss"]["cap"]) == ("wcs", "wcs")
+    assert (rows["tt"]["res"], rows["tt"]["cap"]) == ("typ", "typ")
+    assert rows["ss"]["vdd_v"] == pytest.approx(1.08)
 
 
 def test_table_keeps_other_corners(tmp_path):
@@ -205,6 +336,18 @@ def test_table_keeps_other_corners(tmp_path):
     _, rows = char.read_table(table)
     assert [rows[name]["run"] for name in ("tt", "ss", "ff")] == ["new2", "new2", "old1"]
     assert list(rows) == ["tt", "ss", "ff"]
+
+
+def test_table_of_the_layout_before_res_and_cap_is_written_afresh(tmp_path):
+    # the build seeds its table from the committed one, which may predate the layout
+    table = tmp_path / "cell.csv"
+    table.write_text("# generated by jetcml/char from x, do not edit\n"
+                     "corner,process,vdd_v,temp_c,swing_mv,tail_ua,gain_vv,delay_ps,toggle_ghz,run\n"
+                     "ff,ff,1.32,-40,349,206.5,1.562,24.84,9.719,5a8f93c\n")
+    corners = char.select_corners(char.load_corners(LIMITS), ["tt", "ss"])
+    char.write_table(table, "x", corners, NAMES, results(), "new2")
+    _, rows = char.read_table(table)
+    assert list(rows) == ["tt", "ss"]
 
 
 def test_table_with_missing_figure_fails(tmp_path):
@@ -223,9 +366,30 @@ def test_table_with_missing_corner_fails(tmp_path):
 
 def test_garbled_table_fails(tmp_path):
     table = tmp_path / "cell.csv"
-    table.write_text("# generated by jetcml/char from x\ncorner,process,vdd_v,temp_c,swing_mv,run\n"
-                     "tt,tt,1.2,25,abc,r1\n")
-    with pytest.raises(CharError, match="garbled"):
+    table.write_text(f"# generated by jetcml/char from x\n{HEADER}\ntt,tt,typ,typ,1.2,25,abc,r1\n")
+    with pytest.raises(CharError, match="garbled value in swing_mv"):
+        char.read_table(table)
+
+
+@pytest.mark.parametrize("header", [
+    "corner,process,vdd_v,temp_c,swing_mv,run",
+    "corner,process,cap,res,vdd_v,temp_c,swing_mv,run",
+    "corner,process,res,cap,vdd_v,temp_c,swing_mv,swing_mv,run",
+    "corner,process,res,cap,vdd_v,temp_c,run,swing_mv",
+])
+def test_table_with_garbled_columns_fails(tmp_path, header):
+    table = tmp_path / "cell.csv"
+    cells = len(header.split(","))
+    row = ",".join(["tt", "tt", "typ", "typ", "1.2", "25", "1", "1", "r1"][:cells])
+    table.write_text(f"# generated by jetcml/char from x\n{header}\n{row}\n")
+    with pytest.raises(CharError, match="garbled columns"):
+        char.read_table(table)
+
+
+def test_table_row_of_too_few_cells_fails(tmp_path):
+    table = tmp_path / "cell.csv"
+    table.write_text(f"# generated by jetcml/char from x\n{HEADER}\ntt,tt,typ,1.2,25,358,r1\n")
+    with pytest.raises(CharError, match="garbled row"):
         char.read_table(table)
 
 

@@ -4,11 +4,12 @@
 
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from jetcml import char
-from jetcml.char import CharError
+from jetcml.char import CharError, supply
 from jetcml.char import crosscheck as check
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,7 +18,8 @@ CDL = ROOT / "cells" / "cml_buf" / "cml_buf.cdl"
 BENCH = ROOT / "benches" / "buf.sp"
 NETLIST = ROOT / "build" / "extracted" / "cml_buf.spice"
 TABLE = ROOT / "tables" / "cml_buf.csv"
-NAMES = ["swing_mv", "tail_ua", "gain_vv", "delay_ps", "toggle_ghz"]
+NAMES = ["swing_mv", "tail_ua", "gain_vv", "delay_ps", "toggle_ghz", "cin_ff", "idd_mean_ua",
+         "idd_pp_ua", "idd_rms_ua", "power_uw"]
 
 # A few lines in the form Magic writes them.
 EXTRACTED = """* cml_buf, extracted by Magic
@@ -32,12 +34,17 @@ Cw6 A Y_N 1.2246e-16
 """
 
 # Figures of the first run on the extracted cml_buf: the table value, the
-# inputs of each estimate and the ratio they gave.
+# inputs of each estimate and the ratio they gave. The input capacitance and
+# supply figures are those of the first run with their benches, at 11b2ca8+.
 MEASURED = {
     "tt": {"swing_mv": 358.0, "tail_ua": 192.9, "gain_vv": 1.537, "delay_ps": 26.7,
-           "load_ohm": 1714.11, "gm_s": 0.990757e-3, "r_ohm": 1538.2, "c_f": 22.558e-15},
+           "load_ohm": 1714.11, "gm_s": 0.990757e-3, "r_ohm": 1538.2, "c_f": 22.558e-15,
+           "cin_ff": 7.823, "cgate_f": 6.55505e-15, "wiring_f": 0.68559e-15,
+           "idd_mean_ua": 197.5, "idd_rms_ua": 4.923, "parseval_ua": 4.92318},
     "ss": {"swing_mv": 363.4, "tail_ua": 180.5, "gain_vv": 1.444, "delay_ps": 29.39,
-           "load_ohm": 1894.29, "gm_s": 0.848239e-3, "r_ohm": 1686.22, "c_f": 21.570e-15},
+           "load_ohm": 1894.29, "gm_s": 0.848239e-3, "r_ohm": 1686.22, "c_f": 21.570e-15,
+           "cin_ff": 7.524, "cgate_f": 6.26979e-15, "wiring_f": 0.68559e-15,
+           "idd_mean_ua": 185.6, "idd_rms_ua": 4.391, "parseval_ua": 4.39064},
 }
 
 
@@ -58,6 +65,9 @@ def estimates(corner):
         "tail_ua": check.tail_estimate(200.0, 30.0, 30.0),
         "gain_vv": check.gain_estimate(figures["gm_s"], resistance),
         "delay_ps": check.delay_estimate(resistance, capacitance),
+        "cin_ff": (figures["cgate_f"] + figures["wiring_f"]) * 1e15,
+        "idd_mean_ua": figures["tail_ua"],
+        "idd_rms_ua": figures["parseval_ua"],
     }
 
 
@@ -135,6 +145,107 @@ def test_value_that_is_not_positive_fails(table, estimate):
 def test_figure_without_window_fails():
     with pytest.raises(CharError, match="no window"):
         check.compare("tt", "power_uw", 1.0, 1.0)
+
+
+def test_corner_row_must_match_process_models_supply_and_temperature():
+    corner = char.load_corners(LIMITS)["ss"]
+    row = {"process": "ss", "res": "wcs", "cap": "wcs", "vdd_v": 1.08, "temp_c": 125.0}
+    assert check.matches_corner(row, corner)
+    for name, value in [("process", "tt"), ("res", "typ"), ("cap", "typ"), ("res", "bcs"),
+                        ("cap", "bcs"), ("vdd_v", 1.2), ("temp_c", 25.0)]:
+        assert not check.matches_corner({**row, name: value}, corner), name
+
+
+# ------------------------------------------------------------------ fine step
+@pytest.mark.parametrize("figure", list(check.FINE_WINDOWS))
+@pytest.mark.parametrize("prefix", ["", "kit_"])
+def test_fine_step_window_edges(figure, prefix):
+    low, high = check.FINE_WINDOWS[figure]
+    row = {name: 50.0 for name in check.FINE_WINDOWS}
+
+    def results(factor):
+        fine = {**row, figure: 50.0 * factor}
+        found = check.step_rows("tt", row, fine, prefix)
+        assert [item.figure for item in found] == [prefix + name + "_1ps"
+                                                   for name in check.FINE_WINDOWS]
+        assert all(item.passed for item in found if item.figure != prefix + figure + "_1ps")
+        return next(item for item in found if item.figure == prefix + figure + "_1ps").passed
+
+    assert results(low * 1.001)
+    assert not results(low * 0.999)
+    assert results(high * 0.999)
+    assert not results(high * 1.001)
+
+
+def test_fine_step_rows_carry_their_window():
+    row = {"idd_mean_ua": 197.5, "idd_pp_ua": 43.45, "idd_rms_ua": 4.923}
+    fine = {"idd_mean_ua": 197.4, "idd_pp_ua": 44.0, "idd_rms_ua": 4.95, "power_uw": 236.9}
+    found = check.step_rows("ss", row, fine)
+    assert [(item.corner, item.table, item.estimate, item.low, item.high) for item in found] == [
+        ("ss", 197.5, 197.4, 0.99, 1.01), ("ss", 43.45, 44.0, 0.97, 1.03),
+        ("ss", 4.923, 4.95, 0.97, 1.03)]
+
+
+def test_fine_step_of_a_table_without_a_figure_fails():
+    # a kit table is read by fine_step alone, so its columns are checked nowhere else
+    row = {"idd_mean_ua": 197.5, "idd_rms_ua": 4.923}
+    with pytest.raises(CharError, match="idd_pp_ua"):
+        check.step_rows("tt", row, {"idd_mean_ua": 197.5, "idd_pp_ua": 43.0,
+                                    "idd_rms_ua": 4.9})
+
+
+# ------------------------------------------------------------------ supply
+def triangle(low_a, high_a, periods=4):
+    """A current that ramps between low and high every nanosecond."""
+    times = [index * 0.5e-9 for index in range(2 * periods + 1)]
+    values = [low_a if index % 2 == 0 else high_a for index in range(len(times))]
+    return times, values
+
+
+def supply_row(times, values, **changes):
+    found = supply.figures(times, values, times[0], times[-1], 1.2)
+    row = {"vdd_v": 1.2, "tail_ua": 192.9, "idd_mean_ua": found["idd_mean_ua"],
+           "idd_rms_ua": found["idd_rms_ua"]}
+    return {**row, **changes}
+
+
+def test_supply_rows_of_a_run_that_matches_the_table():
+    times, values = triangle(180e-6, 220e-6)
+    found = check.supply_rows("tt", supply_row(times, values), times, values, times[0], times[-1])
+    assert [row.figure for row in found] == ["idd_mean_ua", "idd_rms_ua"]
+    assert found[0].table == pytest.approx(200.0) and found[0].estimate == pytest.approx(192.9)
+    # a triangle of 40 uA peak to peak has an RMS of 40 / 2 / root 3 uA
+    assert found[1].table == pytest.approx(20 / math.sqrt(3))
+    assert found[1].ratio == pytest.approx(1.0, rel=1e-3)
+    assert all(row.passed for row in found)
+
+
+@pytest.mark.parametrize("factor, passes", [(1.0009, True), (0.9991, True), (1.0011, False),
+                                            (0.9989, False), (2.0, False), (0.5, False)])
+def test_supply_run_must_give_the_table_rms(factor, passes):
+    times, values = triangle(180e-6, 220e-6)
+    row = supply_row(times, values)
+    row["idd_rms_ua"] *= factor
+    if passes:
+        check.supply_rows("tt", row, times, values, times[0], times[-1])
+    else:
+        with pytest.raises(CharError, match="RMS"):
+            check.supply_rows("tt", row, times, values, times[0], times[-1])
+
+
+def test_supply_mean_far_from_the_tail_fails():
+    times, values = triangle(380e-6, 420e-6)
+    found = check.supply_rows("tt", supply_row(times, values), times, values, times[0], times[-1])
+    assert not found[0].passed and found[1].passed
+
+
+def test_one_supply_bench_is_found():
+    plain = SimpleNamespace(supply=None)
+    current = SimpleNamespace(supply="supply.txt")
+    assert check.supply_bench([plain, current, plain], "cml_buf") is current
+    for benches in ([plain], [current, current]):
+        with pytest.raises(CharError, match="supply benches"):
+            check.supply_bench(benches, "cml_buf")
 
 
 # ------------------------------------------------------------------ toggle
@@ -237,6 +348,40 @@ def test_netlist_without_pair_fails():
         check.pair_fingers(check.devices(text, "cml_buf.spice", "cml_buf"), "cml_buf.spice")
 
 
+def test_wiring_capacitance_of_a_net_in_the_cell():
+    text = """* extracted
+C1 A VSS 1f
+C2 Y_N a 2f
+C3 A_N VSS 4f
+C4 AA VSS 8f
+.subckt cml_buf A A_N Y Y_N VBN VBP VDD VSS
+C5 A VSS 16f
+C6 Y_N a 32f
+C7 A_N VSS 64f
+C8 AA Y 128f
+X1 Y A tail VSS sg13_lv_nmos w=1u l=0.13u
+R1 A Y 1k
+.ends cml_buf
+.subckt other A VSS
+C9 A VSS 256f
+.ends other
+"""
+    assert check.wiring_capacitance(text, "cml_buf.spice", "cml_buf", "a") == pytest.approx(48e-15)
+    assert check.wiring_capacitance(text, "cml_buf.spice", "cml_buf", "y") == pytest.approx(128e-15)
+    assert check.wiring_capacitance(text, "cml_buf.spice", "cml_buf", "vbn") == 0.0
+
+
+def test_wiring_capacitance_of_the_extracted_cell():
+    assert check.wiring_capacitance(EXTRACTED, "cml_buf.spice", "cml_buf", "a") == \
+        pytest.approx(1.2246e-16)
+
+
+def test_garbled_wiring_capacitor_fails():
+    text = EXTRACTED.replace("1.2246e-16", "1.2246x")
+    with pytest.raises(CharError, match="garbled"):
+        check.wiring_capacitance(text, "cml_buf.spice", "cml_buf", "a")
+
+
 def test_missing_measurement_fails():
     log = "\n".join(f"{name} = 1.0" for name in check.CHECK_FIGURES if name != "swing_above_mv")
     with pytest.raises(CharError, match="swing_above_mv"):
@@ -253,6 +398,10 @@ def test_check_deck_reads_the_pair_gm(tmp_path):
     assert ".csparam toggle_hz = 9.234e+09" in lines
     assert "let gm_pair = gm_pair + @n.xdut.x5.nsg13_lv_nmos[gm]" in lines
     assert "let gm_pair = gm_pair + @n.xdut.x6.nsg13_lv_nmos[gm]" in lines
+    for part in ("cgg", "cgsol", "cgdol"):
+        for name in ("x5", "x6"):
+            assert f"let cgate = cgate + @n.xdut.{name}.nsg13_lv_nmos[{part}]" in lines
+    assert 'echo "cgate_pair_f = $&cgate"' in lines
 
 
 # ------------------------------------------------------------------ inputs
@@ -291,6 +440,8 @@ def test_inputs_of_the_committed_cell(at_root, tmp_path):
     assert inputs.tail_aspect == pytest.approx(inputs.reference_aspect)
     assert inputs.reference_ua == pytest.approx(200.0)
     assert inputs.fingers == ["X5", "X6"]
+    assert inputs.supply.deck == "benches/buf_supply.sp"
+    assert inputs.wiring_f == pytest.approx(1.2246e-16)
 
 
 def test_unknown_corner_fails(at_root, tmp_path):
@@ -303,14 +454,83 @@ def test_unknown_cell_fails(at_root):
         check.read_inputs("cml_none", TABLE, ["tt"])
 
 
-def test_table_row_of_other_conditions_fails(at_root, tmp_path):
+@pytest.mark.parametrize("conditions", ["tt,tt,typ,typ,1.08,25", "tt,tt,wcs,typ,1.2,25",
+                                        "tt,tt,typ,wcs,1.2,25"])
+def test_table_row_of_other_conditions_fails(at_root, tmp_path, conditions):
     netlist = tmp_path / "cml_buf.spice"
     netlist.write_text(EXTRACTED)
     table = tmp_path / "cml_buf.csv"
-    table.write_text(TABLE.read_text().replace("tt,tt,1.2,25", "tt,tt,1.08,25"))
+    text = TABLE.read_text()
+    assert "\ntt,tt,typ,typ,1.2,25," in text
+    table.write_text(text.replace("\ntt,tt,typ,typ,1.2,25,", f"\n{conditions},"))
     inputs = check.read_inputs("cml_buf", table, ["tt"], netlist)
     with pytest.raises(CharError, match="made at"):
         check.check_corner(inputs, char.load_corners(LIMITS)["tt"], tmp_path / "work")
+
+
+# ------------------------------------------------------------------ report and command
+def report_text(*lines):
+    header = "# generated by jetcml/char/crosscheck.py from x, do not edit"
+    return "\n".join([header, ",".join(check.COLUMNS)] + list(lines)) + "\n"
+
+
+FINE_PASS = "tt,idd_rms_ua_1ps,4.923,4.93,1.001,0.97,1.03,pass,1111111"
+FINE_FAIL = "tt,kit_idd_pp_ua_1ps,287.3,320,1.114,0.97,1.03,fail,1111111"
+PLAIN     = "tt,swing_mv,358,330.7,0.9236,0.8,1.1,pass,1111111"
+
+
+def test_report_keeps_only_fine_step_lines(tmp_path):
+    path = tmp_path / "check.csv"
+    path.write_text(report_text(PLAIN, FINE_PASS, FINE_FAIL))
+    assert check.kept_lines(path) == [FINE_PASS, FINE_FAIL]
+
+
+def test_missing_report_keeps_nothing(tmp_path):
+    assert check.kept_lines(tmp_path / "none.csv") == []
+
+
+@pytest.mark.parametrize("text", [
+    report_text(FINE_PASS).replace(",".join(check.COLUMNS), "corner,figure,table"),
+    report_text(FINE_PASS).split("\n", 1)[1],
+    report_text(FINE_PASS + ",extra"),
+    report_text(FINE_PASS.rsplit(",", 1)[0]),
+    report_text(FINE_PASS.replace(",pass,", ",passed,")),
+    report_text(PLAIN.replace(",pass,", ",,")),
+    "",
+])
+def test_garbled_report_fails(tmp_path, text):
+    path = tmp_path / "check.csv"
+    path.write_text(text)
+    with pytest.raises(CharError, match="garbled"):
+        check.kept_lines(path)
+
+
+def fake_crosscheck(monkeypatch, passed=True):
+    inputs = SimpleNamespace(table=Path("tables/cml_buf.csv"), netlist=NETLIST, cdl=CDL,
+                             bench=BENCH, check=ROOT / "benches" / "buf_check.sp",
+                             supply=SimpleNamespace(deck="benches/buf_supply.sp"))
+    rows = [check.compare("tt", "swing_mv", 358.0, 330.7 if passed else 100.0)]
+    monkeypatch.setattr(check, "crosscheck", lambda *args: (inputs, rows))
+
+
+@pytest.mark.parametrize("kept, code", [((FINE_PASS,), 0), ((FINE_PASS, FINE_FAIL), 1)])
+def test_command_keeps_earlier_fine_step_lines(at_root, tmp_path, monkeypatch, kept, code):
+    fake_crosscheck(monkeypatch)
+    out = tmp_path / "check.csv"
+    out.write_text(report_text(PLAIN.replace("358", "300"), *kept))
+    assert check.main(["cml_buf", "--table", "tables/cml_buf.csv", "--corners", "tt",
+                       "--out", str(out)]) == code
+    lines = out.read_text().splitlines()
+    assert "benches/buf_supply.sp" in lines[0]
+    assert lines[2].startswith("tt,swing_mv,358,") and lines[3:] == list(kept)
+
+
+def test_command_fails_on_a_failed_row(at_root, tmp_path, monkeypatch):
+    fake_crosscheck(monkeypatch, passed=False)
+    out = tmp_path / "check.csv"
+    assert check.main(["cml_buf", "--table", "tables/cml_buf.csv", "--corners", "tt",
+                       "--out", str(out)]) == 1
+    assert out.read_text().splitlines()[2].endswith(",fail," + char.current_run())
 
 
 def test_command_fails_on_error_without_writing(at_root, tmp_path, capsys):
@@ -330,13 +550,16 @@ def test_extracted_cell_passes_at_tt(at_root, tmp_path, capsys):
     out = tmp_path / "cml_buf_check.csv"
     code = check.main(["cml_buf", "--table", "tables/cml_buf.csv", "--corners", "tt",
                        "--out", str(out), "--work", "build/crosscheck/pytest"])
-    printed = capsys.readouterr().out
+    captured = capsys.readouterr()
+    printed = captured.out
+    assert out.is_file(), captured.err
     lines = out.read_text().splitlines()
     assert lines[0].startswith("# generated by jetcml/char/crosscheck.py from tables/cml_buf.csv")
     assert lines[1] == ",".join(check.COLUMNS)
     rows = [line.split(",") for line in lines[2:]]
-    assert [row[1] for row in rows] == ["swing_mv", "tail_ua", "gain_vv", "delay_ps",
-                                        "toggle_ghz", "toggle_ghz_above"]
+    assert [row[1] for row in rows] == ["swing_mv", "tail_ua", "gain_vv", "delay_ps", "cin_ff",
+                                        "idd_mean_ua", "idd_rms_ua", "toggle_ghz",
+                                        "toggle_ghz_above"]
     assert all(row[7] == "pass" for row in rows), printed
     assert len(printed.splitlines()) == len(rows)
     assert code == 0

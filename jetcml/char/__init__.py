@@ -138,7 +138,10 @@ def deck_text(corner, netlist, bench_path, title=None):
 
 def run_deck(text, workdir, timeout=TIMEOUT_S):
     workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
+    # files of an earlier run must never stand in for this one's
+    if workdir.exists():
+        shutil.rmtree(workdir)
+    workdir.mkdir(parents=True)
     root = pdk_root()
     # ngspice starts a second thread of its own unless told, and several runs
     # side by side then spin against each other
@@ -272,7 +275,9 @@ def write_table(path, source, corners, names, results, run):
     columns = CORNER_COLUMNS + list(names) + ["run"]
     rows = {}
     path = Path(path)
-    if path.is_file():
+    # a table of other columns, such as an older layout, is written afresh
+    lines = path.read_text().splitlines() if path.is_file() else []
+    if len(lines) > 1 and lines[1] == ",".join(columns):
         old_columns, old_rows = read_table(path)
         if old_columns == columns:
             rows = {name: [str(row[column]) if not isinstance(row[column], float)

@@ -347,6 +347,10 @@ def supply_rows(name, row, times, values, start, stop):
 
 def step_rows(name, row, fine, prefix=""):
     """Table figures at the CI step against the same bench at the fine step."""
+    for found, what in ((row, "table"), (fine, "fine-step run")):
+        missing = [figure for figure in FINE_WINDOWS if figure not in found]
+        if missing:
+            raise CheckError(f"{name}: the {prefix}{what} has no {', '.join(missing)}")
     windows = {prefix + figure + FINE_SUFFIX: window for figure, window in FINE_WINDOWS.items()}
     return [compare(name, prefix + figure + FINE_SUFFIX, row[figure], fine[figure], windows)
             for figure in FINE_WINDOWS]
