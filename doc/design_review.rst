@@ -401,5 +401,8 @@ The six findings are listed below.
      - Issue 8. The single-cell supply benches run at a 5 ps maximum step
        in CI and were compared once with a 1 ps run outside CI, with the
        difference in tables/cml_buf_check.csv. The kit comparison runs at
-       tt only. The CI time is recorded in every closing note, measured on
-       the CI machine under ``taskset -c 0,1``. RUN_S6
+       tt only. The CI time is recorded in every closing note, on the
+       machine and under ``taskset -c 0,1``. In run 503d4a1 the 1 ps step
+       moved the IDD mean, peak to peak and RMS of cml_buf by 0.0, -1.0
+       and +2.3% at tt and by 0.0, +0.1 and +1.9% at ss, and those of the
+       kit pair by -0.1, +0.1 and +0.2% at tt.

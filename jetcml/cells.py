@@ -3,11 +3,10 @@
 # ==============================================================================
 
 import os
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from jetcml.char import CharError
+from jetcml.char import CharError, read_toml
 from jetcml.char.supply import FIGURES as SUPPLY_FIGURES
 
 
@@ -132,10 +131,7 @@ def load(cell, root="."):
     path = Path(root) / "cells" / cell / f"{cell}.toml"
     if not path.is_file():
         raise CellFileError(f"cell {cell} has no description file {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CellFileError(f"{path} is garbled: {error}") from None
+    data = read_toml(path, "description file", CellFileError)
     where = str(path)
     pins = field(data, "pins", where, dict)
     if not all(isinstance(text, str) and text.strip() for text in pins.values()):

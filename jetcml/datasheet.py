@@ -8,7 +8,6 @@ import math
 import re
 import sys
 import textwrap
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
@@ -230,12 +229,7 @@ def signoff_items(cell, data, path):
 
 def spec_rows(entry, limits_path, data, report_path):
     path = Path(limits_path)
-    if not path.is_file():
-        raise DatasheetError(f"limits file {path} is missing")
-    try:
-        limits = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"limits file {path} is garbled: {error}") from None
+    limits = char.read_toml(path, "limits file", DatasheetError)
     bench = entry.signoff_bench
     labels = {figure.name for figure in entry.figures}
     rows = []

@@ -49,14 +49,19 @@ class Corner:
     cap: str = "typ"
 
 
+def read_toml(path, what, error=CharError):
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{what} {path} is missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{what} {path} is garbled: {problem}") from None
+
+
 def load_corners(limits_path):
     path = Path(limits_path)
-    if not path.is_file():
-        raise CharError(f"limits file {path} is missing")
-    try:
-        limits = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CharError(f"limits file {path} is garbled: {error}") from None
+    limits = read_toml(path, "limits file")
     if limits.get("kit") != KIT:
         raise CharError(f"kit {limits.get('kit')!r} is not {KIT}")
     corners = {}
