@@ -335,7 +335,10 @@ The six findings are listed below.
      - Issue 8. The first step of the Makefile makes a virtual environment
        under build/venv with the packages pinned in pyproject.toml, and
        every Python step runs from it. .ci/run installs nothing into the
-       Python of the sign-off tool. RUN_S1
+       Python of the sign-off tool. On a fresh clone of commit 65c6854
+       with an empty HOME, make all passed in 157 s and make test in 139 s
+       on 8 cores, and signoff validate then read the configuration. The
+       NumPy of the sign-off tool stayed at 2.4.6.
    * - S2
      - In its bench the extracted cml_buf at ss holds its tail only 23 mV
        above vdss at balance (Vds 0.283 V, vdss 0.260 V), and in a slice at
