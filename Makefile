@@ -27,7 +27,7 @@ CHAR_SOURCES := $(wildcard jetcml/*.py jetcml/char/*.py benches/*.sp benches/*.i
 KIT_cml_buf := kit_buf_1_pair
 KIT_TABLES  := $(foreach cell,$(CELLS),$(if $(KIT_$(cell)),build/tables/$(KIT_$(cell)).csv))
 
-.PHONY: all test pytest signoff views corners steps clean
+.PHONY: all test pytest signoff views corners steps candidates clean
 
 # ------------------------------------------------------------------ python
 # The packages pinned in pyproject.toml go into a virtual environment of the
@@ -62,6 +62,9 @@ steps: $(TABLES) $(KIT_TABLES) | $(VENV)/ready
 	$(foreach cell,$(CELLS),$(PYTHON) -m jetcml.char.crosscheck $(cell) --table build/tables/$(cell).csv \
 	  --corners $(CORNERS) --out build/tables/$(cell)_check.csv --fine-step \
 	  $(if $(KIT_$(cell)),--kit-table build/tables/$(KIT_$(cell)).csv);)
+
+candidates: | $(VENV)/ready
+	$(PYTHON) -m jetcml.char.candidates --out build/tables/tail_candidates.csv
 
 views: $(LEF) $(TABLES) $(KIT_TABLES) $(CHECKS) $(DATASHEETS)
 	cp $(LEF) lef/

@@ -1,13 +1,13 @@
 * jetcml buf bench: cml_buf between a cml_buf driver and a cml_buf load
 * ==============================================================================
-* buf.sp    cml_buf swing, tail, gain, delay and toggle rate
+* buf.sp    cml_buf swing, tail, gain, delay, toggle rate and tail margin
 * ==============================================================================
 
 * supplies and bias
 vdd     vdd     0       {vdd}
 vdut    vdut    0       {vdd}
 iref    vdd     vbn     200u
-xmref   vbn     vbn     0       0       sg13_lv_nmos w=15u l=0.5u ng=10
+xmref   vbn     vbn     0       0       sg13_lv_nmos w=51u l=0.3u ng=34
 vbp     vbp     0       {vdd - 0.5}
 
 * ideal CML source, differential clock at freq
@@ -25,13 +25,41 @@ xload   y       y_n     z       z_n     vbn     vbp     vdd     0       cml_buf
 cy      y       0       2f
 cyn     y_n     0       2f
 
+* slice neighbour: driver and cell both on the 230 uA that cml_bias gives at ss
+islice  vdd     vbn_slice 230u
+xmslice vbn_slice vbn_slice 0   0       sg13_lv_nmos w=51u l=0.3u ng=34
+xdrvs   sp      sn      b       b_n     vbn_slice vbp   vdd     0       cml_buf
+xduts   b       b_n     w       w_n     vbn_slice vbp   vdd     0       cml_buf
+xloads  w       w_n     x       x_n     vbn_slice vbp   vdd     0       cml_buf
+cw      w       0       2f
+cwn     w_n     0       2f
+
+* copy of the tail at the tail's Vds, for its vdss
+vcopy   copy    0       0.3
+xmcopy  copy    vbn_slice 0     0       sg13_lv_nmos w=51u l=0.3u ng=34
+
 .control
 set noaskquit
 
-* tail current and gain at balance
+* tail current at balance
 op
 let tail = -i(vdut) * 1e6
 set tail_ua = "$&tail"
+
+* Tail margin of the slice cell at a data crossing, taken at DC. The driver at
+* balance holds both inputs at the middle of its swing. A fast edge reads
+* higher because the tail node lags it, so DC is the case of a slow driver.
+let vds = v(xduts.tail)
+set vds_v = "$&vds"
+alter vcopy dc = $vds_v
+op
+let vdss = @n.xmcopy.nsg13_lv_nmos[vdss]
+let margin = ($vds_v - vdss) * 1000
+let vds_mv = $vds_v * 1000
+set tail_vds_mv = "$&vds_mv"
+set tail_margin_mv = "$&margin"
+
+* gain at balance
 ac lin 1 1meg 1meg
 let gain = mag((v(y) - v(y_n)) / (v(a) - v(a_n)))
 set gain_vv = "$&gain"
@@ -83,6 +111,8 @@ echo "gain_vv = $gain_vv"
 echo "swing_mv = $swing_mv"
 echo "delay_ps = $delay_ps"
 echo "toggle_ghz = $&toggle"
+echo "tail_vds_mv = $tail_vds_mv"
+echo "tail_margin_mv = $tail_margin_mv"
 .endc
 
 .end

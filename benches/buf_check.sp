@@ -10,7 +10,7 @@
 vdd     vdd     0       {vdd}
 vdut    vdut    0       {vdd}
 iref    vdd     vbn     200u
-xmref   vbn     vbn     0       0       sg13_lv_nmos w=15u l=0.5u ng=10
+xmref   vbn     vbn     0       0       sg13_lv_nmos w=51u l=0.3u ng=34
 vbp     vbp     0       {vdd - 0.5}
 
 * ideal CML source as in buf.sp, without AC on the inputs

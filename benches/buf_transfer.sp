@@ -6,7 +6,7 @@
 * supplies and bias
 vdd     vdd     0       {vdd}
 iref    vdd     vbn     200u
-xmref   vbn     vbn     0       0       sg13_lv_nmos w=15u l=0.5u ng=10
+xmref   vbn     vbn     0       0       sg13_lv_nmos w=51u l=0.3u ng=34
 vbp     vbp     0       {vdd - 0.5}
 
 * inputs at common mode, half of vid on each side

@@ -13,9 +13,11 @@ from jetcml.char.netlist import devices, spice_number
 UNIT = re.compile(r'UNIT_TAIL\s*=\s*\{\s*"w"\s*=>\s*([0-9.]+)\s*,\s*"l"\s*=>\s*([0-9.]+)\s*,'
                   r'\s*"ng"\s*=>\s*([0-9]+)\s*\}')
 MOS_MODELS = ("sg13_lv_nmos",)
+# VBN itself and the bias nets of a bench's other references, such as vbn_slice
+BIAS_GATE = re.compile(r"vbn(_\w+)?$", re.IGNORECASE)
 
 
-class UnitError(Exception):
+class UnitError(CharError):
     pass
 
 
@@ -29,11 +31,12 @@ def unit_tail(template):
     return float(match.group(1)), float(match.group(2)), int(match.group(3))
 
 
-def gate_devices(text, where, gate="vbn", cell=None):
-    """MOS devices of a netlist whose gate is the named net, as (name, w, l, ng)."""
+def gate_devices(text, where, cell=None):
+    """MOS devices of a netlist whose gate is a VBN net, as (name, w, l, ng)."""
     found = []
     for device in devices(text, where, cell):
-        if device.model not in MOS_MODELS or len(device.nodes) < 4 or device.nodes[1].lower() != gate:
+        if device.model not in MOS_MODELS or len(device.nodes) < 4 \
+                or not BIAS_GATE.match(device.nodes[1]):
             continue
         for key in ("w", "l"):
             if key not in device.params:

@@ -34,7 +34,7 @@ module Jetcml
   # ------------------------------------------------------------------ unit tail device
   # Every tail in the library is this device, repeated for larger currents, and
   # every reference diode of a testbench is a copy of it.
-  UNIT_TAIL = { "w" => 15.0, "l" => 0.5, "ng" => 10 }
+  UNIT_TAIL = { "w" => 51.0, "l" => 0.3, "ng" => 34 }
 
   # ------------------------------------------------------------------ layers
   LAYERS = {

@@ -16,7 +16,7 @@ from jetcml.char.__main__ import kit_area
 ROOT = Path(__file__).resolve().parents[1]
 CELL_FILE = ROOT / "cells" / "cml_buf" / "cml_buf.toml"
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
-SWITCHING = ["swing_mv", "tail_ua", "gain_vv", "delay_ps", "toggle_ghz"]
+SWITCHING = ["swing_mv", "tail_ua", "gain_vv", "delay_ps", "toggle_ghz", "tail_vds_mv", "tail_margin_mv"]
 
 
 def cell_tree(tmp_path, old=None, new=None):

@@ -18,8 +18,8 @@ CDL = ROOT / "cells" / "cml_buf" / "cml_buf.cdl"
 BENCH = ROOT / "benches" / "buf.sp"
 NETLIST = ROOT / "build" / "extracted" / "cml_buf.spice"
 TABLE = ROOT / "tables" / "cml_buf.csv"
-NAMES = ["swing_mv", "tail_ua", "gain_vv", "delay_ps", "toggle_ghz", "cin_ff", "idd_mean_ua",
-         "idd_pp_ua", "idd_rms_ua", "power_uw"]
+NAMES = ["swing_mv", "tail_ua", "gain_vv", "delay_ps", "toggle_ghz", "tail_vds_mv",
+         "tail_margin_mv", "cin_ff", "idd_mean_ua", "idd_pp_ua", "idd_rms_ua", "power_uw"]
 
 # A few lines in the form Magic writes them.
 EXTRACTED = """* cml_buf, extracted by Magic
@@ -35,16 +35,21 @@ Cw6 A Y_N 1.2246e-16
 
 # Figures of the first run on the extracted cml_buf: the table value, the
 # inputs of each estimate and the ratio they gave. The input capacitance and
-# supply figures are those of the first run with their benches, at 11b2ca8+.
+# supply figures are those of the first run with their benches, at 11b2ca8+,
+# and the tail margin that of the 5.2 um pair on the 51/0.3 um unit tail.
 MEASURED = {
     "tt": {"swing_mv": 358.0, "tail_ua": 192.9, "gain_vv": 1.537, "delay_ps": 26.7,
            "load_ohm": 1714.11, "gm_s": 0.990757e-3, "r_ohm": 1538.2, "c_f": 22.558e-15,
            "cin_ff": 7.823, "cgate_f": 6.55505e-15, "wiring_f": 0.68559e-15,
-           "idd_mean_ua": 197.5, "idd_rms_ua": 4.923, "parseval_ua": 4.92318},
+           "idd_mean_ua": 197.5, "idd_rms_ua": 4.923, "parseval_ua": 4.92318,
+           "tail_margin_mv": 216.0, "tail_vds_mv": 357.038, "tail_id_a": 221.272e-6,
+           "tail_gm_s": 3.3625e-3},
     "ss": {"swing_mv": 363.4, "tail_ua": 180.5, "gain_vv": 1.444, "delay_ps": 29.39,
            "load_ohm": 1894.29, "gm_s": 0.848239e-3, "r_ohm": 1686.22, "c_f": 21.570e-15,
            "cin_ff": 7.524, "cgate_f": 6.26979e-15, "wiring_f": 0.68559e-15,
-           "idd_mean_ua": 185.6, "idd_rms_ua": 4.391, "parseval_ua": 4.39064},
+           "idd_mean_ua": 185.6, "idd_rms_ua": 4.391, "parseval_ua": 4.39064,
+           "tail_margin_mv": 70.94, "tail_vds_mv": 247.356, "tail_id_a": 200.7e-6,
+           "tail_gm_s": 2.47947e-3},
 }
 
 
@@ -68,6 +73,8 @@ def estimates(corner):
         "cin_ff": (figures["cgate_f"] + figures["wiring_f"]) * 1e15,
         "idd_mean_ua": figures["tail_ua"],
         "idd_rms_ua": figures["parseval_ua"],
+        "tail_margin_mv": check.margin_estimate(figures["tail_vds_mv"], figures["tail_id_a"],
+                                                figures["tail_gm_s"]),
     }
 
 
@@ -283,8 +290,8 @@ def test_toggle_swing_not_a_number_fails():
 def test_sizes_are_read_from_the_cdl_and_bench():
     cdl = check.devices(CDL.read_text(), "cml_buf.cdl", "cml_buf")
     bench = check.devices(BENCH.read_text(), "buf.sp")
-    assert check.gate_aspect(cdl, "vbn", "cml_buf.cdl") == pytest.approx(30.0)
-    assert check.gate_aspect(bench, "vbn", "buf.sp") == pytest.approx(30.0)
+    assert check.gate_aspect(cdl, "vbn", "cml_buf.cdl") == pytest.approx(170.0)
+    assert check.gate_aspect(bench, "vbn", "buf.sp") == pytest.approx(170.0)
     assert check.load_size(cdl, "cml_buf.cdl") == (pytest.approx(0.5e-6), pytest.approx(3.1e-6), 0)
     assert check.reference_current(BENCH.read_text(), "buf.sp") == pytest.approx(200e-6)
 
@@ -301,8 +308,8 @@ def test_cdl_without_vbn_device_fails():
         check.gate_aspect(found, "vbn", "cml_buf.cdl")
 
 
-@pytest.mark.parametrize("old, new", [("w=15u", "w=15q"), ("w=15u", "w=1.5.0u"), ("w=15u", "w="),
-                                      ("l=0.5u", "l=abc")])
+@pytest.mark.parametrize("old, new", [("w=51u", "w=51q"), ("w=51u", "w=5.1.0u"), ("w=51u", "w="),
+                                      ("l=0.3u", "l=abc")])
 def test_garbled_size_fails(old, new):
     text = CDL.read_text().replace(old, new)
     found = check.devices(text, "cml_buf.cdl", "cml_buf")
@@ -311,7 +318,7 @@ def test_garbled_size_fails(old, new):
 
 
 def test_device_without_length_fails():
-    found = check.devices(CDL.read_text().replace(" l=0.5u", ""), "cml_buf.cdl", "cml_buf")
+    found = check.devices(CDL.read_text().replace(" l=0.3u", ""), "cml_buf.cdl", "cml_buf")
     with pytest.raises(CharError, match="gives no l"):
         check.gate_aspect(found, "vbn", "cml_buf.cdl")
 

@@ -20,10 +20,11 @@ EXTRACTED = ROOT / "build" / "extracted" / "cml_buf.spice"
 RUN = "abc1234"
 
 HEADER = ("corner,process,res,cap,vdd_v,temp_c,swing_mv,tail_ua,gain_vv,delay_ps,toggle_ghz,"
-          "cin_ff,idd_mean_ua,idd_pp_ua,idd_rms_ua,power_uw,run")
+          "tail_vds_mv,tail_margin_mv,cin_ff,idd_mean_ua,idd_pp_ua,idd_rms_ua,power_uw,run")
 ROWS = [
-    "tt,tt,typ,typ,1.2,25,358,192.9,1.537,26.7,9.234,7.823,197.5,43.45,4.923,237,1111111",
-    "ss,ss,wcs,wcs,1.08,125,363.4,180.5,1.444,29.39,8.387,7.524,185.6,35.87,4.391,200.5,2222222+",
+    "tt,tt,typ,typ,1.2,25,358,192.9,1.537,26.7,9.234,357,216,7.823,197.5,43.45,4.923,237,1111111",
+    "ss,ss,wcs,wcs,1.08,125,363.4,180.5,1.444,29.39,8.387,247.4,70.94,7.524,185.6,35.87,4.391,200.5,"
+    "2222222+",
 ]
 SOURCE = "cml_buf.spice with buf.sp, buf_cin.sp, buf_supply.sp"
 
@@ -38,7 +39,8 @@ RULE = "# " + "-" * 66
 
 # bench tables of the cell file, in page order
 BENCHES = [
-    ("6.1 Switching", ["swing_mv", "tail_ua", "gain_vv", "delay_ps", "toggle_ghz"]),
+    ("6.1 Switching", ["swing_mv", "tail_ua", "gain_vv", "delay_ps", "toggle_ghz", "tail_vds_mv",
+                       "tail_margin_mv"]),
     ("6.2 Input capacitance", ["cin_ff"]),
     ("6.3 Supply current", ["idd_mean_ua", "idd_pp_ua", "idd_rms_ua", "power_uw"]),
 ]
@@ -183,7 +185,8 @@ def test_bench_tables_take_the_labels_of_the_cell_file(tree):
     headers = [table_rows(subsection(page, title))[0] for title, _ in BENCHES]
     assert headers == [
         ["Corner", "Single-ended swing (mV)", "Tail current (uA)", "Differential gain (V/V)",
-         "Delay (ps)", "Maximum toggle rate (GHz)", "Run"],
+         "Delay (ps)", "Maximum toggle rate (GHz)", "Tail Vds at a data crossing, 230 uA (mV)",
+         "Tail Vds less vdss, 230 uA (mV)", "Run"],
         ["Corner", "Input capacitance of A (fF)", "Run"],
         ["Corner", "IDD mean (uA)", "IDD peak to peak (uA)", "IDD RMS about mean (uA)",
          "Power (uW)", "Run"]]
@@ -227,7 +230,7 @@ def test_devices_come_from_schematic(tree):
     text = section(render(tree), "4 Devices")
     assert re.findall(r"^   \* - ``(\w+)``", text, re.MULTILINE) == ["XM1", "XM2", "XM3",
                                                                      "XR1", "XR2"]
-    assert "``Y_N A TAIL VSS``\n     - ``sg13_lv_nmos``\n     - 5.4\n     - 0.13\n     - 4" in text
+    assert "``Y_N A TAIL VSS``\n     - ``sg13_lv_nmos``\n     - 5.2\n     - 0.13\n     - 4" in text
     assert "``rppd``\n     - 0.5\n     - 3.1\n     - 1" in text
 
 

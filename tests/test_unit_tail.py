@@ -32,31 +32,52 @@ def test_project_uses_the_unit_tail():
 
 
 def test_unit_tail_is_read_from_the_template():
-    assert unit.unit_tail(ROOT / "template" / "jetcml.rb") == (15.0, 0.5, 10)
+    assert unit.unit_tail(ROOT / "template" / "jetcml.rb") == (51.0, 0.3, 34)
 
 
-def test_cell_tail_just_off_the_unit_fails(tmp_path):
+UNIT = "w=51u l=0.3u ng=34"
+
+
+@pytest.mark.parametrize("size", ["w=51.01u l=0.3u ng=34", "w=51u l=0.31u ng=34",
+                                  "w=51u l=0.3u ng=33"])
+def test_cell_tail_just_off_the_unit_fails(tmp_path, size):
     root = tree(tmp_path)
-    edit(root / "cells/cml_buf/cml_buf.cdl", "w=15u l=0.5u ng=10", "w=15.01u l=0.5u ng=10")
+    edit(root / "cells/cml_buf/cml_buf.cdl", UNIT, size)
     assert any("XM3" in problem for problem in unit.check(root))
 
 
-def test_cell_tail_with_other_fingers_fails(tmp_path):
+def test_old_unit_tail_fails(tmp_path):
     root = tree(tmp_path)
-    edit(root / "cells/cml_buf/cml_buf.cdl", "w=15u l=0.5u ng=10", "w=15u l=0.5u ng=9")
-    assert unit.check(root)
+    edit(root / "cells/cml_buf/cml_buf.cdl", UNIT, "w=15u l=0.5u ng=10")
+    assert any("XM3 is 15/0.5 um in 10 fingers" in problem for problem in unit.check(root))
 
 
 def test_bench_reference_of_another_size_fails(tmp_path):
     root = tree(tmp_path)
-    edit(root / "benches/buf.sp", "w=15u l=0.5u ng=10", "w=12u l=0.5u ng=8")
-    assert any("buf.sp" in problem for problem in unit.check(root))
+    edit(root / "benches/buf_cin.sp", UNIT, "w=12u l=0.5u ng=8")
+    assert any("buf_cin.sp" in problem for problem in unit.check(root))
+
+
+def test_second_bench_reference_is_checked(tmp_path):
+    root = tree(tmp_path)
+    text = (root / "benches/buf.sp").read_text()
+    assert "xmslice" in text
+    line = next(line for line in text.splitlines() if line.startswith("xmslice"))
+    edit(root / "benches/buf.sp", line, line.replace(UNIT, "w=15u l=0.5u ng=10"))
+    assert any("xmslice" in problem for problem in unit.check(root))
 
 
 def test_fixture_reference_of_another_size_fails(tmp_path):
     root = tree(tmp_path)
-    edit(root / "signoff/jetcml.toml", "w=15u l=0.5u ng=10", "w=15u l=0.3u ng=10")
+    edit(root / "signoff/jetcml.toml", UNIT, "w=51u l=0.5u ng=34")
     assert any("jetcml.toml" in problem for problem in unit.check(root))
+
+
+@pytest.mark.parametrize("gate, found", [("VBN", True), ("vbn_slice", True), ("vbnx", False),
+                                         ("A", False)])
+def test_bias_gate_names(gate, found):
+    devices = unit.gate_devices(f"XM3 T {gate} 0 0 sg13_lv_nmos w=51u l=0.3u ng=34\n", "x")
+    assert bool(devices) is found
 
 
 def test_sizes_in_metres_are_read():
@@ -102,6 +123,6 @@ def test_tree_without_any_tail_fails(tmp_path):
 def test_command_line_exit_codes(tmp_path):
     assert unit.main([str(ROOT)]) == 0
     root = tree(tmp_path)
-    edit(root / "cells/cml_buf/cml_buf.cdl", "w=15u l=0.5u ng=10", "w=12u l=0.5u ng=8")
+    edit(root / "cells/cml_buf/cml_buf.cdl", UNIT, "w=12u l=0.5u ng=8")
     assert unit.main([str(root)]) == 1
     assert unit.main([str(tmp_path / "none")]) == 1

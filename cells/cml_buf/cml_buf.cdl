@@ -6,11 +6,11 @@
 *.PININFO A:I A_N:I Y:O Y_N:O VBN:I VBP:I VDD:B VSS:B
 
 * pair
-XM1 Y_N A TAIL VSS sg13_lv_nmos w=5.4u l=0.13u ng=4
-XM2 Y A_N TAIL VSS sg13_lv_nmos w=5.4u l=0.13u ng=4
+XM1 Y_N A TAIL VSS sg13_lv_nmos w=5.2u l=0.13u ng=4
+XM2 Y A_N TAIL VSS sg13_lv_nmos w=5.2u l=0.13u ng=4
 
 * unit tail
-XM3 TAIL VBN VSS VSS sg13_lv_nmos w=15u l=0.5u ng=10
+XM3 TAIL VBN VSS VSS sg13_lv_nmos w=51u l=0.3u ng=34
 
 * loads
 XR1 Y_N VDD VDD rppd w=0.5u l=3.1u b=0

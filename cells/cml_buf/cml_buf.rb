@@ -7,8 +7,7 @@ require File.join($root, "template", "jetcml.rb")
 include Jetcml
 
 # ------------------------------------------------------------------ sizes
-SITES       = 21
-PAIR_W      = 1.35     # per finger
+PAIR_W      = 1.3      # per finger
 PAIR_L      = 0.13
 PAIR_NG     = 4
 LOAD_W      = 0.5
@@ -33,16 +32,20 @@ TAIL_BUS    = [2.16, 2.42]
 TAIL_POLY   = [0.22, 0.35]     # Gat.d from the ptap strip
 INPUT_PIN_TOP = 5.55
 INPUT_PIN_BOTTOM = 4.95
+TAIL_X      = 0.62     # room for the gate contact on the left
+TAIL_END    = 0.36     # Activ to the right edge, half of Act.b and more
 
-cell = Cell.new("cml_buf", SITES)
-centre = cell.width / 2.0
-
+# The tail sets the width: its fingers fill the lower band from edge to edge.
 pair_pitch = PAIR_L + 0.38
 tail_pitch = TAIL_L + 0.38
 pair_span  = PAIR_NG * pair_pitch + REGION
-pair_x     = centre - pair_span + REGION / 2.0
 tail_span  = TAIL_NG * tail_pitch + REGION
-tail_x     = 0.62
+sites      = ((TAIL_X + tail_span + TAIL_END) / SITE_WIDTH).ceil
+
+cell = Cell.new("cml_buf", sites)
+centre = cell.width / 2.0
+pair_x = centre - pair_span + REGION / 2.0
+tail_x = TAIL_X
 
 def region_centre(origin, pitch, index)
   origin + index * pitch + REGION / 2.0
@@ -72,7 +75,7 @@ last_gate  = pair_x + 0.34 + (PAIR_NG - 1) * pair_pitch + PAIR_L
 gate_x     = pair_x - 0.28
 inner_head = centre - 0.25 - 0.15
 outer_head = load_left + 0.15
-drains     = [1, 3].map { |k| region_centre(pair_x, pair_pitch, k) }
+drains     = (1...PAIR_NG).step(2).map { |k| region_centre(pair_x, pair_pitch, k) }
 
 pair_pair.call do |at|
   # gate comb and contact

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from jetcml import cells
+from jetcml import cells, unit
 
 from . import (MODELS, TOGGLE_SWING_MV, CharError, current_run, deck_text, load_corners,
                parse_figures, pdk_root, read_table, run_deck, select_corners, with_max_step)
@@ -28,6 +28,7 @@ WINDOWS = {
     "cin_ff":    (0.80, 1.25),  # gate and wiring capacitance, with the Miller share left out
     "idd_mean_ua": (0.95, 1.05),  # tail current at balance against the mean under data
     "idd_rms_ua":  (0.98, 1.02),  # Parseval sum of the FFT bins of the same window
+    "tail_margin_mv": (0.80, 1.45),  # 2 Id / gm reads 5 to 15 mV below vdss in moderate inversion
 }
 
 # 5 ps step of CI against a 1 ps run, made outside CI with --fine-step
@@ -46,6 +47,8 @@ LOAD_TEST_V   = 1.0
 MOS_MODEL     = "sg13_lv_nmos"
 LOAD_MODEL    = "rppd"
 TAIL_GATE     = "vbn"
+SLICE_GATE    = "vbn_slice"
+TEMPLATE      = "template/jetcml.rb"
 PAIR_GATE     = "a"
 DUT           = "xdut"
 LIMITS        = "signoff/jetcml.limits.toml"
@@ -119,17 +122,17 @@ def load_size(found, where):
     return sizes.pop()
 
 
-def reference_current(text, where):
-    """DC value of the current source that feeds the reference diode."""
+def reference_current(text, where, gate=TAIL_GATE):
+    """DC value of the current source that feeds a reference diode."""
     for words in elements(text, where):
-        if words[0][0].lower() != "i" or len(words) < 4 or words[2].lower() != TAIL_GATE:
+        if words[0][0].lower() != "i" or len(words) < 4 or words[2].lower() != gate:
             continue
         values = [word for word in words[3:] if word.lower() != "dc"]
         amps = spice_number(values[0], f"{where}: {words[0]}") if values else 0.0
         if amps <= 0:
-            raise CheckError(f"{where}: {words[0]} gives no current into {TAIL_GATE}")
+            raise CheckError(f"{where}: {words[0]} gives no current into {gate}")
         return amps
-    raise CheckError(f"{where} holds no current source into {TAIL_GATE}")
+    raise CheckError(f"{where} holds no current source into {gate}")
 
 
 def wiring_capacitance(text, where, cell, net):
@@ -179,6 +182,13 @@ def gain_estimate(gm_s, resistance_ohm):
     return gm_s * resistance_ohm
 
 
+def margin_estimate(vds_mv, id_a, gm_s):
+    """Tail Vds less the square-law saturation voltage 2 Id / gm."""
+    if gm_s <= 0 or id_a <= 0:
+        raise CheckError(f"tail operating point gm {gm_s!r} S, Id {id_a!r} A is not usable")
+    return vds_mv - 2e3 * id_a / gm_s
+
+
 # ------------------------------------------------------------------ comparison
 def compare(corner, figure, table, estimate, windows=WINDOWS):
     if figure not in windows:
@@ -189,6 +199,18 @@ def compare(corner, figure, table, estimate, windows=WINDOWS):
     low, high = windows[figure]
     ratio = estimate / table
     return Row(corner, figure, table, estimate, ratio, low, high, low <= ratio <= high)
+
+
+def compare_margin(corner, table, estimate, windows=WINDOWS):
+    """A margin may be negative, so only a ratio of the same sign can pass."""
+    for name, value in (("table", table), ("estimate", estimate)):
+        if not math.isfinite(value):
+            raise CheckError(f"{corner} tail_margin_mv: {name} value {value!r} is not a number")
+    if table == 0:
+        raise CheckError(f"{corner} tail_margin_mv: a table margin of 0 has no ratio")
+    low, high = windows["tail_margin_mv"]
+    ratio = estimate / table
+    return Row(corner, "tail_margin_mv", table, estimate, ratio, low, high, low <= ratio <= high)
 
 
 def toggle_rows(corner, table_ghz, swing_at_mv, swing_above_mv, threshold=TOGGLE_SWING_MV):
@@ -248,6 +270,30 @@ def check_deck(corner, netlist, bench, toggle_ghz, fingers):
     return "\n".join(lines) + "\n" + rest
 
 
+def margin_deck(corner, device, reference_ua, vds_mv):
+    """The unit tail at the bench's gate voltage and the table's Vds."""
+    width, length, fingers = device
+    size = f"w={width:g}u l={length:g}u ng={fingers}"
+    models = pdk_root() / MODELS
+    return "\n".join([
+        f"* tail margin estimate at {corner.name}",
+        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
+        f".temp {corner.temp:g}",
+        f"iref 0 vbn {reference_ua:g}u",
+        f"xmref vbn vbn 0 0 {MOS_MODEL} {size}",
+        f"vd d 0 dc {vds_mv / 1e3:.6g}",
+        f"xm d vbn 0 0 {MOS_MODEL} {size}",
+        ".control",
+        "op",
+        f"let gm = @n.xm.n{MOS_MODEL}[gm]",
+        "let id = -i(vd)",
+        'echo "tail_gm_s = $&gm"',
+        'echo "tail_id_a = $&id"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
 # ------------------------------------------------------------------ inputs
 @dataclass(frozen=True)
 class Inputs:
@@ -264,6 +310,8 @@ class Inputs:
     tail_aspect: float
     reference_aspect: float
     reference_ua: float
+    slice_ua: float
+    unit: tuple
     fingers: list
 
 
@@ -280,7 +328,7 @@ def read_inputs(cell, table, corner_names, netlist=None):
             raise CheckError(f"{path} is missing")
 
     columns, rows = read_table(table)
-    needed = list(WINDOWS) + ["toggle_ghz", "idd_pp_ua"]
+    needed = list(WINDOWS) + ["toggle_ghz", "idd_pp_ua", "tail_vds_mv"]
     missing = [name for name in needed if name not in columns]
     if missing:
         raise CheckError(f"table {table} has no {', '.join(missing)}")
@@ -303,6 +351,8 @@ def read_inputs(cell, table, corner_names, netlist=None):
         tail_aspect=gate_aspect(cdl_found, TAIL_GATE, files["cdl"]),
         reference_aspect=gate_aspect(bench_found, TAIL_GATE, files["bench"]),
         reference_ua=reference_current(bench_text, files["bench"]) * 1e6,
+        slice_ua=reference_current(bench_text, files["bench"], SLICE_GATE) * 1e6,
+        unit=unit.unit_tail(TEMPLATE),
         fingers=pair_fingers(netlist_found, str(netlist)),
     )
 
@@ -374,6 +424,8 @@ def check_corner(inputs, corner, workroot):
                    work / inputs.check.stem)
     waveform = supply_run(corner, inputs.netlist, inputs.supply, work / Path(inputs.supply.deck).stem)
     figures = parse_figures(log, CHECK_FIGURES)
+    log = run_deck(margin_deck(corner, inputs.unit, inputs.slice_ua, row["tail_vds_mv"]), work / "margin")
+    tail = parse_figures(log, ["tail_gm_s", "tail_id_a"])
     resistance, capacitance = output_rc(complex(figures["z_real_ohm"], figures["z_imag_ohm"]),
                                         figures["z_hz"])
 
@@ -385,6 +437,8 @@ def check_corner(inputs, corner, workroot):
         compare(name, "gain_vv", row["gain_vv"], gain_estimate(figures["gm_pair_s"], resistance)),
         compare(name, "delay_ps", row["delay_ps"], delay_estimate(resistance, capacitance)),
         compare(name, "cin_ff", row["cin_ff"], (figures["cgate_pair_f"] + inputs.wiring_f) * 1e15),
+        compare_margin(name, row["tail_margin_mv"],
+                       margin_estimate(row["tail_vds_mv"], tail["tail_id_a"], tail["tail_gm_s"])),
     ]
     rows += supply_rows(name, row, *waveform)
     rows += toggle_rows(name, row["toggle_ghz"], figures["swing_at_mv"], figures["swing_above_mv"])
