@@ -348,8 +348,23 @@ The six findings are listed below.
        230 uA at ss (section 3.2.1), and every cell moves to the new device.
      - The buf_tail_margin row at ss at a data crossing at 230 uA, and the
        slice row.
-     - Not built. Issue 9 chooses the new unit tail and moves cml_buf onto
-       it. ``jetcml:spec:slice_tail_margin``
+     - Issue 9. The unit tail is now sg13_lv_nmos 51/0.3 um in 34
+       fingers, chosen from eight candidates as the one with the least
+       supply ripple among those with a vdss of at most 0.18 V at 230 uA
+       at ss that keep the cml_buf tail row (template datasheet, section
+       5.1, run 2cf8bf2). cml_buf moved to it with a 5.2 um pair and
+       3.1 um loads and meets every locked buf row at tt and ss after
+       extraction (run d71e23a). The buf_tail_margin row reads 70.9 mV at
+       ss against 100 mV. Its three attempts are held in the row's
+       out_of_reach: the cell as built (70.9 mV, delay 29.70 ps), a 6.6 um
+       pair with 2.8 um loads (99.8 mV, delay 33.24 ps) and a 7.2 um pair
+       with 2.8 um loads (107.4 mV, delay 35.22 ps), each extracted, so the
+       margin is out of reach with the 30 ps delay row and stays pending.
+       The margin is read at DC with the driver at balance. On the
+       schematic with a 5.4 um pair, a 1 GHz transient read 37 mV more at
+       the crossing itself and 18 mV more at the lowest point of the tail
+       node, which lags the crossing. ``jetcml:spec:buf_tail_margin``,
+       ``jetcml:spec:slice_tail_margin``
    * - S3
      - The PMOS load sized at tt (1.8/0.13 um) carries 134 uA at 0.3 V at
        ss with its gate at 0 V. An ideal VBP replica then drives VBP to
@@ -375,10 +390,13 @@ The six findings are listed below.
        work order.
      - The slice bench with the least margin of every tail, compared once
        with the bench of the cell at the current and swing of the slice.
-     - Not built. Issue 9 adds buf_tail_margin, issue 5 adds
+     - Partly built. Issue 9 added buf_tail_margin, taken with the cell and
+       its cml_buf driver both on 230 uA, so that the driver swings as a
+       slice neighbour does. Issue 5 adds
        latch_tail_margin at 230 uA with the real neighbour swing, and
        issue 11 adds the slice bench and its one comparison with the bench
-       of the cell. ``jetcml:spec:slice_tail_margin``
+       of the cell. ``jetcml:spec:buf_tail_margin``,
+       ``jetcml:spec:slice_tail_margin``
    * - S5
      - A unit tail with a low vdss changes by 17 to 19 uA per 100 mV of Vds
        near 0.3 V. On VBN with its drain at VDD the bias bench then reads

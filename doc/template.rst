@@ -89,8 +89,8 @@ Metal1 space      M1_SPACE         0.18                 M1.b 0.18.
 Gate end cap      ENDCAP           0.18                 Gat.c 0.18.
 rppd head         RPPD_HEAD        0.43                 Head of the kit's rppd PCell with b = 0: Sal.e 0.20 from
                                                         the body to the Cont, Cnt.a 0.16 and Cnt.d 0.07.
-Unit tail         UNIT_TAIL        W = 15, L = 0.5,     Project choice (section 5). Each finger is 1.5 um.
-                                   10 fingers
+Unit tail         UNIT_TAIL        W = 51, L = 0.3,     Project choice (section 5). Each finger is 1.5 um.
+                                   34 fingers
 ================  ===============  ===================  ==========================================================
 
 2 Device bands
@@ -199,9 +199,9 @@ in each testbench is a copy of the same device, fed with 200 uA.
 Parameter     Value
 ============  ==============
 Device        sg13_lv_nmos
-W             15 um
-L             0.5 um
-Fingers       10 of 1.5 um
+W             51 um
+L             0.3 um
+Fingers       34 of 1.5 um
 Current       200 uA each
 ============  ==============
 
@@ -213,4 +213,53 @@ other. Holding every tail and every reference diode to one device keeps the
 bench current and the slice current the same.
 
 The finger width of 1.5 um is the largest round value that fits the lower NMOS
-band, which leaves 1.52 um between pSD.j and NW.d (section 2).
+band, which leaves 1.52 um between pSD.j and NW.d (section 2). The 34 fingers
+fill the band over 23.4 um, so the unit tail sets the width of a cell that
+holds one (51 sites for cml_buf).
+
+5.1 Choice of the device
+------------------------
+
+The tail must keep at least 100 mV of Vds above its saturation voltage at a
+data crossing, at ss, on the 230 uA that cml_bias gives there, and with the
+swing of a slow-corner neighbour (jetcml architecture, section 3.2). The first
+unit tail, 15/0.5 um in 10 fingers, has a vdss of 281 mV at 230 uA at ss, so
+no cell on it can meet that margin. The device was therefore chosen again for
+a vdss of at most 0.18 V at 230 uA at ss, and among the devices that reach it,
+for the least supply ripple, because the capacitance of the tail node carries
+much of the current that a cell puts on VDD.
+
+The candidates below were run with ``make candidates``
+(``jetcml/char/candidates.py``, ``tables/tail_candidates.csv``, run 2cf8bf2).
+Every finger is 1.5 um wide. The vdss and the current change
+for 100 mV of Vds (0.25 to 0.35 V) come from ``benches/tail_device.sp`` at ss,
+with the gate set for 200 or 230 uA at Vds = 0.3 V. The tail current and the
+RMS supply current are those of the schematic cml_buf of run 2cf8bf2 (5.2 um
+pair, 3.1 um loads) with the candidate as its tail and as the reference diode,
+on ``benches/buf.sp`` and on the PRBS7 chain of ``benches/buf_supply.sp``.
+
+=========  =====  =========  ========  ========  ==========  ===========  =========  =========
+W / L      ng     Gate area  vdss at   vdss at   dI for      cml_buf      IDD RMS    IDD RMS
+(um)              (um2)      200 uA    230 uA    100 mV      tail at ss   at tt      at ss
+                             (mV)      (mV)      (uA)        (uA)         (uA)       (uA)
+=========  =====  =========  ========  ========  ==========  ===========  =========  =========
+15 / 0.5   10     7.5        268.2     281.4     15.28       180.1        4.39       3.914
+39 / 0.3   26     11.7       183.4     188.5     19.22       179.6        6.806      5.537
+45 / 0.25  30     11.25      174.0     178.1     22.65       177.1        7.247      5.775
+51 / 0.3   34     15.3       174.8     179.1     20.72       180.7        7.673      6.181
+57 / 0.35  38     19.95      175.6     180.0     19.32       183.1        8.043      6.533
+66 / 0.4   44     26.4       174.9     179.2     18.5        185.2        8.53       6.971
+75 / 0.45  50     33.75      174.4     178.7     17.81       186.8        8.97       7.358
+81 / 0.5   54     40.5       175.1     179.5     17.04       187.9        9.223      7.6
+=========  =====  =========  ========  ========  ==========  ===========  =========  =========
+
+Each device that reaches 0.18 V has about the same W/L, so the ripple grows
+with the gate area and the shortest L wins. The 45/0.25 um device puts the
+least ripple on VDD but holds the cml_buf tail at 177.1 uA at ss, below the
+180 uA of the buf_tail row, because its current moves by 22.7 uA for 100 mV of
+Vds. The 39/0.3 um device misses the vdss bound. The unit tail is therefore
+51/0.3 um in 34 fingers, with 6.18 uA RMS at ss against 3.91 uA for the first
+device. The jetcml architecture, section 3.2.1, asks for the longest L that
+reaches the vdss bound. That device (81/0.5 um) would carry 23% more ripple at
+ss and make a 38 um wide tail, so the choice follows the least ripple instead,
+and the longer devices stay in the table as the alternatives.

@@ -19,6 +19,7 @@ from jetcml.char.netlist import devices, spice_number
 
 TEMPLATE    = Path(__file__).parent / "templates" / "datasheet.rst"
 LIMITS      = "signoff/jetcml.limits.toml"
+CONFIG      = "signoff/jetcml.toml"
 REPORT      = "build/signoff/jetcml/report.json"
 OUT_DIR     = "doc/datasheets"
 WORK_DIR    = "build/transfer"
@@ -227,13 +228,17 @@ def signoff_items(cell, data, path):
     return rows
 
 
-def spec_rows(entry, limits_path, data, report_path):
+def spec_rows(entry, limits_path, data, report_path, config_path=None):
+    """Rows of the cell's bench: the specification's, then the project's own."""
     path = Path(limits_path)
-    limits = char.read_toml(path, "limits file", DatasheetError)
+    specs = char.read_toml(path, "limits file", DatasheetError).get("spec", [])
+    own = []
+    if config_path is not None:
+        own = char.read_toml(config_path, "sign-off configuration", DatasheetError).get("spec", [])
     bench = entry.signoff_bench
     labels = {figure.name for figure in entry.figures}
     rows = []
-    for spec in limits.get("spec", []):
+    for spec in specs + own:
         bench_name, _, figure = spec.get("figure", "").partition(".")
         if bench_name != bench:
             continue
@@ -251,7 +256,8 @@ def spec_rows(entry, limits_path, data, report_path):
         rows.append({"name": name, "figure": spec["figure"], "about": spec.get("about", ""),
                      "min": spec.get("min"), "max": spec.get("max"), "unit": spec.get("unit", ""),
                      "value": value, "met": low <= value <= high,
-                     "stretch": bool(spec.get("stretch", False))})
+                     "stretch": bool(spec.get("stretch", False)), "own": spec in own,
+                     "out_of_reach": bool(spec.get("out_of_reach"))})
     if not rows:
         raise DatasheetError(f"limits file {path} has no spec row of bench {bench}")
     return rows
@@ -424,10 +430,12 @@ def bench_sections(benches, rows):
 def spec_table(rows):
     body = []
     for row in rows:
-        name = f"``{row['name']}``" + (" (target)" if row["stretch"] else "")
+        name = f"``{row['name']}``" + (" (target)" if row["stretch"] else "") \
+            + (" (project)" if row.get("own") else "")
         value = f"{row['value']:.4g}" + (f" {row['unit']}" if row["unit"] else "")
+        state = "met" if row["met"] else "out of reach" if row.get("out_of_reach") else "missed"
         body.append([name, f"``{row['figure']}``", escape(row["about"]), limit_text(row),
-                     value, "met" if row["met"] else "missed"])
+                     value, state])
     header = ["Row", "Figure", "Description", "Limit", "Value", "State"]
     return list_table(header, body, [18, 16, 30, 14, 12, 10])
 
@@ -523,7 +531,7 @@ def number_sections(text):
 
 
 def render(cell, transfer, root=".", table_path=None, report_path=REPORT, limits=LIMITS,
-           run=None, kit_table=None):
+           run=None, kit_table=None, config=CONFIG):
     """Page text of one cell. transfer(cell) draws the curve and returns its Transfer."""
     root = Path(root)
     entry = cell_entry(cell, root)
@@ -553,7 +561,7 @@ def render(cell, transfer, root=".", table_path=None, report_path=REPORT, limits
         "corners":    corners_table(columns, rows),
         "benches":    bench_sections(entry.benches, rows),
         "comparison": comparison_section(entry, area, run, rows, root, kit_table),
-        "spec":       spec_table(spec_rows(entry, root / limits, data, report_path)),
+        "spec":       spec_table(spec_rows(entry, root / limits, data, report_path, root / config)),
         "signoff":    signoff_table(signoff_items(cell, data, report_path)),
     }
 
@@ -575,6 +583,7 @@ def render(cell, transfer, root=".", table_path=None, report_path=REPORT, limits
         table=table_path,
         source=escape(source),
         limits=limits,
+        config=config,
         bench=entry.signoff_bench,
         run=escape(run),
         transfer=transfer_section(entry, curve),

@@ -565,8 +565,8 @@ def test_extracted_cell_passes_at_tt(at_root, tmp_path, capsys):
     assert lines[1] == ",".join(check.COLUMNS)
     rows = [line.split(",") for line in lines[2:]]
     assert [row[1] for row in rows] == ["swing_mv", "tail_ua", "gain_vv", "delay_ps", "cin_ff",
-                                        "idd_mean_ua", "idd_rms_ua", "toggle_ghz",
-                                        "toggle_ghz_above"]
+                                        "tail_margin_mv", "idd_mean_ua", "idd_rms_ua",
+                                        "toggle_ghz", "toggle_ghz_above"]
     assert all(row[7] == "pass" for row in rows), printed
     assert len(printed.splitlines()) == len(rows)
     assert code == 0

@@ -35,6 +35,18 @@ KIT_SOURCE = ("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
               "benches/kit_buf_1_pair.sp, benches/kit_buf_1_pair_supply.sp")
 KIT_TABLE = "tables/kit_buf_1_pair.csv"
 AREA = "76.2048"
+
+# the project's own row of the buf bench, as the sign-off configuration holds it
+OWN_ROWS = """include = "signoff/jetcml.limits.toml"
+[[spec]]
+name    = "buf_tail_margin"
+figure  = "buf.tail_margin_mv"
+min     = 100
+unit    = "mV"
+about   = "tail Vds less vdss at a data crossing, cell and driver on 230 uA"
+corners = ["ss"]
+out_of_reach = ["one", "two", "three"]
+"""
 RULE = "# " + "-" * 66
 
 # bench tables of the cell file, in page order
@@ -88,9 +100,13 @@ def tree(tmp_path):
     (tmp_path / KIT_TABLE).write_text(kit_text())
     (tmp_path / "signoff").mkdir()
     shutil.copy(LIMITS, tmp_path / "signoff")
+    (tmp_path / "signoff" / "jetcml.toml").write_text(OWN_ROWS)
+    # the report of the fixture predates the project's own row, so its figure is added here
+    data = json.loads(REPORT.read_text())
+    data["figures"]["spec.buf_tail_margin"] = 70.94
     report = tmp_path / "build" / "signoff" / "jetcml" / "report.json"
     report.parent.mkdir(parents=True)
-    shutil.copy(REPORT, report)
+    report.write_text(json.dumps(data))
     return tmp_path
 
 
@@ -160,7 +176,7 @@ def test_page_gives_area_from_report(tree):
     layout = section(render(tree), "5 Layout")
     assert f"{AREA} um²" in layout
     assert f"signoff run {RUN}" in layout
-    assert "10.08 um" in layout and "7.56 um" in layout and "21 of 0.48 um" in layout
+    assert "24.48 um" in layout and "7.56 um" in layout and "51 of 0.48 um" in layout
 
 
 def test_page_gives_every_corner_with_its_run(tree):
@@ -216,7 +232,38 @@ def test_stretch_row_is_missed_and_others_met(tree):
     states = re.findall(r"\* - ``(\w+)``.*?\n(?:     - .*\n){4}     - (\w+)", text)
     assert dict(states) == {"buf_swing": "met", "buf_tail": "met", "buf_gain": "met",
                             "buf_delay": "met", "buf_toggle": "met",
-                            "buf_toggle_stretch": "missed"}
+                            "buf_toggle_stretch": "missed", "buf_tail_margin": "out"}
+
+
+def test_own_row_follows_the_specification(tree):
+    text = section(render(tree), "8 Specification")
+    assert text.index("``buf_toggle_stretch``") < text.index("``buf_tail_margin`` (project)")
+    assert "``signoff/jetcml.toml``" in text
+    row = text[text.index("``buf_tail_margin``"):]
+    assert "at least 100 mV" in row and "70.94 mV" in row
+    assert row.split("\n     - ")[5].startswith("out of reach")
+
+
+def test_own_row_without_reach_record_is_missed(tree):
+    config = tree / "signoff" / "jetcml.toml"
+    config.write_text(config.read_text().replace('out_of_reach = ["one", "two", "three"]\n', ""))
+    row = section(render(tree), "8 Specification").split("``buf_tail_margin``")[1]
+    assert row.split("\n     - ")[5].startswith("missed")
+
+
+def test_missing_configuration_fails(tree):
+    (tree / "signoff" / "jetcml.toml").unlink()
+    with pytest.raises(DatasheetError, match="configuration"):
+        render(tree)
+
+
+def test_report_without_own_row_figure_fails(tree):
+    report = tree / "build" / "signoff" / "jetcml" / "report.json"
+    data = json.loads(report.read_text())
+    del data["figures"]["spec.buf_tail_margin"]
+    report.write_text(json.dumps(data))
+    with pytest.raises(DatasheetError, match="spec.buf_tail_margin"):
+        render(tree)
 
 
 def test_ports_follow_schematic_order(tree):

@@ -37,8 +37,9 @@ On a fresh machine two commands do all the set-up and work:
 
 `bash .ci/run` installs the system packages that the flow uses and then runs `make test`.
 `make corners` adds the ff, sf and fs rows to the tables, `make steps` compares the supply
-benches at a 1 ps time step with the 5 ps step of CI, and `make views` copies the rebuilt LEF,
-tables and datasheets into the committed folders. The last three are run outside CI.
+benches at a 1 ps time step with the 5 ps step of CI, `make candidates` runs the study of unit
+tail devices into build/tables/tail_candidates.csv, and `make views` copies the rebuilt LEF,
+tables and datasheets into the committed folders. The last four are run outside CI.
 
 ## 4. Layout of the repository
 
