@@ -354,7 +354,7 @@ The six findings are listed below.
        at ss that keep the cml_buf tail row (template datasheet, section
        5.1, run 2cf8bf2). cml_buf moved to it with a 5.2 um pair and
        3.1 um loads and meets every locked buf row at tt and ss after
-       extraction (run d71e23a). The buf_tail_margin row reads 70.9 mV at
+       extraction (run f9d655c). The buf_tail_margin row reads 70.9 mV at
        ss against 100 mV. Its three attempts are held in the row's
        out_of_reach: the cell as built (70.9 mV, delay 29.70 ps), a 6.6 um
        pair with 2.8 um loads (99.8 mV, delay 33.24 ps) and a 7.2 um pair
