@@ -237,23 +237,23 @@ def toggle_passes(swing_at_mv, swing_above_mv):
 
 
 # ------------------------------------------------------------------ decks
+def op_deck(title, corner, sections, elements, echoes):
+    """A small deck of kit models, elements and one op whose values are echoed."""
+    models = pdk_root() / MODELS
+    lines = [f"* {title} at {corner.name}"]
+    lines += [f".lib {models}/{library}.lib {section}" for library, section in sections]
+    lines += [f".temp {corner.temp:g}"] + elements + [".control", "op"]
+    for index, (name, expression) in enumerate(echoes):
+        lines += [f"let value{index} = {expression}", f'echo "{name} = $&value{index}"']
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
 def load_deck(corner, load):
     width, length, bends = load
-    models = pdk_root() / MODELS
-    return "\n".join([
-        f"* {LOAD_MODEL} load at {corner.name}",
-        f".lib {models}/cornerRES.lib res_{corner.res}",
-        f".temp {corner.temp:g}",
-        f"va a 0 dc {LOAD_TEST_V:g}",
-        "vb b 0 dc 0",
-        f"xr a b 0 {LOAD_MODEL} w={width:.6g} l={length:.6g} b={bends}",
-        ".control",
-        "op",
-        "let current = i(vb)",
-        'echo "load_a = $&current"',
-        ".endc",
-        ".end",
-    ]) + "\n"
+    return op_deck(f"{LOAD_MODEL} load", corner, [("cornerRES", f"res_{corner.res}")],
+                   [f"va a 0 dc {LOAD_TEST_V:g}", "vb b 0 dc 0",
+                    f"xr a b 0 {LOAD_MODEL} w={width:.6g} l={length:.6g} b={bends}"],
+                   [("load_a", "i(vb)")])
 
 
 def check_deck(corner, netlist, bench, toggle_ghz, fingers):
@@ -274,24 +274,10 @@ def margin_deck(corner, device, reference_ua, vds_mv):
     """The unit tail at the bench's gate voltage and the table's Vds."""
     width, length, fingers = device
     size = f"w={width:g}u l={length:g}u ng={fingers}"
-    models = pdk_root() / MODELS
-    return "\n".join([
-        f"* tail margin estimate at {corner.name}",
-        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
-        f".temp {corner.temp:g}",
-        f"iref 0 vbn {reference_ua:g}u",
-        f"xmref vbn vbn 0 0 {MOS_MODEL} {size}",
-        f"vd d 0 dc {vds_mv / 1e3:.6g}",
-        f"xm d vbn 0 0 {MOS_MODEL} {size}",
-        ".control",
-        "op",
-        f"let gm = @n.xm.n{MOS_MODEL}[gm]",
-        "let id = -i(vd)",
-        'echo "tail_gm_s = $&gm"',
-        'echo "tail_id_a = $&id"',
-        ".endc",
-        ".end",
-    ]) + "\n"
+    return op_deck("tail margin estimate", corner, [("cornerMOSlv", f"mos_{corner.process}")],
+                   [f"iref 0 vbn {reference_ua:g}u", f"xmref vbn vbn 0 0 {MOS_MODEL} {size}",
+                    f"vd d 0 dc {vds_mv / 1e3:.6g}", f"xm d vbn 0 0 {MOS_MODEL} {size}"],
+                   [("tail_gm_s", f"@n.xm.n{MOS_MODEL}[gm]"), ("tail_id_a", "-i(vd)")])
 
 
 # ------------------------------------------------------------------ inputs
