@@ -2,7 +2,7 @@
 # Makefile    build, characterise and sign off the jetcml library
 # ==============================================================================
 
-CELLS    := cml_buf
+CELLS    := cml_buf cml_latch_r cml_latch_p
 CORNERS  := tt ss
 ALL_CORNERS := tt ss ff sf fs
 BASE_PYTHON ?= python3
@@ -22,6 +22,10 @@ TABLES     := $(CELLS:%=build/tables/%.csv)
 CHECKS     := $(CELLS:%=build/tables/%_check.csv)
 DATASHEETS := $(CELLS:%=build/datasheets/%.rst)
 CHAR_SOURCES := $(wildcard jetcml/*.py jetcml/char/*.py benches/*.sp benches/*.inc)
+
+# other cells that a cell's benches instantiate, as its description file names them
+USES_cml_latch_r := cml_buf cml_latch_p
+USES_cml_latch_p := cml_buf cml_latch_r
 
 # kit circuits that a cell is compared with, made from the cell's description
 KIT_cml_buf := kit_buf_1_pair
@@ -87,7 +91,7 @@ build/extracted/$(1).spice: build/gds/$(1).gds cells/$(1)/$(1).cdl
 	$(SIGNOFF) extract $(CONFIG) $(1)
 
 # The committed table seeds the build copy, so that corners run apart keep their rows.
-build/tables/$(1).csv: build/extracted/$(1).spice cells/$(1)/$(1).toml $(CHAR_SOURCES) | $(VENV)/ready
+build/tables/$(1).csv: build/extracted/$(1).spice $(USES_$(1):%=build/extracted/%.spice) cells/$(1)/$(1).toml $(CHAR_SOURCES) | $(VENV)/ready
 	@mkdir -p build/tables
 	@if [ -f tables/$(1).csv ] && [ ! -f $$@ ]; then cp tables/$(1).csv $$@; fi
 	$(PYTHON) -m jetcml.char $(1) --corners $(CORNERS) --out $$@

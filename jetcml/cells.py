@@ -58,6 +58,7 @@ class Cell:
     transfer_bench: str | None
     transfer_setup: str | None
     kit: Kit | None
+    uses: tuple = ()
 
     @property
     def figures(self):
@@ -112,6 +113,18 @@ def read_benches(entries, where):
     return tuple(benches)
 
 
+def read_uses(data, cell, where):
+    """Other cells whose netlists the cell's benches instantiate."""
+    names = field(data, "uses", where, list, default=[])
+    if not all(isinstance(name, str) and name.strip() for name in names):
+        raise CellFileError(f"{where}: uses is garbled")
+    if cell in names:
+        raise CellFileError(f"{where}: uses names the cell itself")
+    if len(set(names)) != len(names):
+        raise CellFileError(f"{where}: uses names a cell twice")
+    return tuple(names)
+
+
 def read_kit(table, where):
     place = f"{where} [kit]"
     cells = field(table, "cells", place, list)
@@ -149,4 +162,5 @@ def load(cell, root="."):
         transfer_bench=field(transfer, "bench", f"{where} [transfer]") if transfer else None,
         transfer_setup=field(transfer, "setup", f"{where} [transfer]") if transfer else None,
         kit=read_kit(kit, where) if kit is not None else None,
+        uses=read_uses(data, cell, where),
     )

@@ -286,7 +286,7 @@ def test_stale_waveform_of_an_earlier_run_fails(tmp_path):
 def test_every_bench_runs_at_every_corner(tmp_path, monkeypatch):
     ran = []
 
-    def run(corner, netlist, bench, workdir):
+    def run(corner, netlist, bench, workdir, others=()):
         ran.append((corner.name, bench.deck, Path(workdir)))
         return {name: corner.vdd for name in bench.names}
 

@@ -33,6 +33,7 @@ TOGGLE_SWING_MV = 200.0
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
 STEP = re.compile(r"^\s*toggle_step\s+(\S+)\s+(\S+)\s*$")
+DIVIDER_STEP = re.compile(r"^\s*fmax_step\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
 class CharError(Exception):
@@ -124,11 +125,13 @@ def with_max_step(text, step):
     return pattern.sub(f".csparam maxstep = {step}", text)
 
 
-def deck_text(corner, netlist, bench_path, title=None):
+def deck_text(corner, netlist, bench_path, title=None, others=()):
+    """The bench at a corner on the cell's netlist and those of the other cells it uses."""
     models = pdk_root() / MODELS
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise CharError(f"netlist {netlist} is missing")
+    netlists = [Path(netlist)] + [Path(other) for other in others]
+    for path in netlists:
+        if not path.is_file():
+            raise CharError(f"netlist {path} is missing")
     header = [
         f"* {title or Path(bench_path).stem} at {corner.name}",
         f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
@@ -136,8 +139,8 @@ def deck_text(corner, netlist, bench_path, title=None):
         f".lib {models}/cornerCAP.lib cap_{corner.cap}",
         f".temp {corner.temp:g}",
         f".param vdd = {corner.vdd:g}",
-        f".include {netlist.resolve()}",
     ]
+    header += [f".include {path.resolve()}" for path in netlists]
     return "\n".join(header) + "\n" + resolve_includes(bench_body(bench_path), Path(bench_path).parent)
 
 
@@ -206,42 +209,80 @@ def parse_steps(log):
     return steps
 
 
-def check_bisection(steps, reported_ghz, low=TOGGLE_LOW_GHZ, high=TOGGLE_HIGH_GHZ,
-                    count=TOGGLE_STEPS, threshold=TOGGLE_SWING_MV):
-    """Replay the bench's search and return the rate it must have found."""
+def replay(steps, reported_ghz, search, low, high, count):
+    """Replay a bisection of (frequency, passed) steps and return the rate it must have found."""
     if len(steps) != count:
-        raise CharError(f"toggle search took {len(steps)} steps, not {count}")
-    for frequency, swing in steps:
+        raise CharError(f"{search} search took {len(steps)} steps, not {count}")
+    for frequency, passed in steps:
         middle = (low + high) / 2
         if not math.isclose(frequency, middle, rel_tol=1e-4):
-            raise CharError(f"toggle step at {frequency:g} GHz is not the midpoint {middle:g} GHz")
-        if swing >= threshold:
+            raise CharError(f"{search} step at {frequency:g} GHz is not the midpoint {middle:g} GHz")
+        if passed:
             low = middle
         else:
             high = middle
     if not math.isclose(reported_ghz, low, rel_tol=1e-4):
-        raise CharError(f"toggle rate {reported_ghz:g} GHz does not follow from its steps ({low:g} GHz)")
+        raise CharError(f"{search} rate {reported_ghz:g} GHz does not follow from its steps ({low:g} GHz)")
     return low
 
 
+def check_bisection(steps, reported_ghz, low=TOGGLE_LOW_GHZ, high=TOGGLE_HIGH_GHZ,
+                    count=TOGGLE_STEPS, threshold=TOGGLE_SWING_MV):
+    """Replay the bench's toggle search and return the rate it must have found."""
+    passes = [(frequency, swing >= threshold) for frequency, swing in steps]
+    return replay(passes, reported_ghz, "toggle", low, high, count)
+
+
+def parse_divider_steps(log):
+    """Steps of a divider's fmax search as (GHz, swing, crossings, expected crossings)."""
+    steps = []
+    for line in log.splitlines():
+        match = DIVIDER_STEP.match(line)
+        if not match:
+            continue
+        try:
+            frequency, swing, crossings, expected = (float(text) for text in match.groups())
+        except ValueError:
+            raise CharError(f"fmax step is garbled: {line.strip()!r}") from None
+        values = (frequency, swing, crossings, expected)
+        if not all(math.isfinite(value) for value in values) \
+                or crossings != int(crossings) or expected != int(expected) or expected < 1:
+            raise CharError(f"fmax step is garbled: {line.strip()!r}")
+        steps.append((frequency / 1e9, swing, int(crossings), int(expected)))
+    return steps
+
+
+def check_divider(steps, reported_ghz, low=TOGGLE_LOW_GHZ, high=TOGGLE_HIGH_GHZ,
+                  count=TOGGLE_STEPS, threshold=TOGGLE_SWING_MV):
+    """Replay the bench's fmax search; a step passes on its swing and its crossing count."""
+    windows = {expected for _, _, _, expected in steps}
+    if len(windows) > 1:
+        raise CharError(f"fmax steps expect different crossing counts ({sorted(windows)})")
+    passes = [(frequency, swing >= threshold and crossings == expected)
+              for frequency, swing, crossings, expected in steps]
+    return replay(passes, reported_ghz, "fmax", low, high, count)
+
+
 # ------------------------------------------------------------------ tables
-def run_bench(corner, netlist, bench, workdir):
+def run_bench(corner, netlist, bench, workdir, others=()):
     """Figures of one bench at one corner; a supply bench's come from its waveform."""
     from . import supply
 
     workdir = Path(workdir)
-    log = run_deck(deck_text(corner, netlist, bench.deck), workdir)
+    log = run_deck(deck_text(corner, netlist, bench.deck, others=others), workdir)
     if bench.supply is None:
         figures = parse_figures(log, bench.names)
         if "toggle_ghz" in figures:
             check_bisection(parse_steps(log), figures["toggle_ghz"])
+        if "fmax_ghz" in figures:
+            check_divider(parse_divider_steps(log), figures["fmax_ghz"])
         return figures
     window = parse_figures(log, supply.WINDOW)
     times, values = supply.read_waveform(workdir / bench.supply)
     return supply.figures(times, values, window["window_from_s"], window["window_to_s"], corner.vdd)
 
 
-def characterise(netlist, benches, corners, workroot, workers=None):
+def characterise(netlist, benches, corners, workroot, workers=None, others=()):
     """Every bench at every corner, one folder and one ngspice thread a run."""
     workroot = Path(workroot)
     jobs = [(corner, bench) for corner in corners for bench in benches]
@@ -249,7 +290,8 @@ def characterise(netlist, benches, corners, workroot, workers=None):
 
     def one(job):
         corner, bench = job
-        return run_bench(corner, netlist, bench, workroot / corner.name / Path(bench.deck).stem)
+        return run_bench(corner, netlist, bench, workroot / corner.name / Path(bench.deck).stem,
+                         others=others)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(one, jobs))

@@ -20,6 +20,10 @@ def kit_area(kit):
     return total
 
 
+def netlist_path(cell, schematic=False):
+    return f"cells/{cell}/{cell}.cdl" if schematic else f"build/extracted/{cell}.spice"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jetcml.char")
     parser.add_argument("cell")
@@ -27,6 +31,8 @@ def main(argv=None):
                         help="the kit comparison of the cell's description file")
     parser.add_argument("--corners", nargs="+", help="default: tt ss, or the kit comparison's")
     parser.add_argument("--netlist", help="default: build/extracted/CELL.spice")
+    parser.add_argument("--schematic", action="store_true",
+                        help="take the CDL of the cell and of the cells it uses as netlists")
     parser.add_argument("--limits", default="signoff/jetcml.limits.toml")
     parser.add_argument("--out", help="default: tables/CELL.csv or tables/KIT.csv")
     parser.add_argument("--work", default="build/char")
@@ -41,23 +47,26 @@ def main(argv=None):
             subject, benches = cell.kit.name, cell.kit.benches
             shown = args.netlist or cell.kit.netlist
             netlist = cells.expand(shown)
+            others = []
             names = [figure.name for bench in benches for figure in bench.figures]
             corner_names = args.corners or list(cell.kit.corners)
             extra = {"area_um2": kit_area(cell.kit)}
         else:
             subject, benches = args.cell, cell.benches
-            shown = netlist = args.netlist or f"build/extracted/{args.cell}.spice"
+            shown = netlist = args.netlist or netlist_path(args.cell, args.schematic)
+            others = [netlist_path(name, args.schematic) for name in cell.uses]
             names = [figure.name for figure in cell.figures]
             corner_names = args.corners or ["tt", "ss"]
             extra = {}
         corners = select_corners(load_corners(args.limits), corner_names)
         run = current_run()
         results = characterise(netlist, benches, corners, f"{args.work}/{subject}",
-                               workers=args.workers)
+                               workers=args.workers, others=others)
         for figures in results.values():
             figures.update(extra)
         decks = ", ".join(bench.deck for bench in benches)
-        write_table(args.out or f"tables/{subject}.csv", f"{shown} with {decks}",
+        source = ", ".join([shown] + others)
+        write_table(args.out or f"tables/{subject}.csv", f"{source} with {decks}",
                     corners, list(extra) + names, results, run)
     except CharError as error:
         print(f"char: error: {error}", file=sys.stderr)
