@@ -97,9 +97,11 @@ build/tables/$(1).csv: build/extracted/$(1).spice $(USES_$(1):%=build/extracted/
 	$(PYTHON) -m jetcml.char $(1) --corners $(CORNERS) --out $$@
 
 # The committed report seeds the build copy, so that its 1 ps rows are kept.
-build/tables/$(1)_check.csv: build/tables/$(1).csv | $(VENV)/ready
+# A latch's clock-to-Q is compared with the delay in the buffer's table.
+build/tables/$(1)_check.csv: build/tables/$(1).csv $(if $(USES_$(1)),build/tables/cml_buf.csv) | $(VENV)/ready
 	@if [ -f tables/$(1)_check.csv ] && [ ! -f $$@ ]; then cp tables/$(1)_check.csv $$@; fi
-	$(PYTHON) -m jetcml.char.crosscheck $(1) --table $$< --corners $(CORNERS) --out $$@
+	$(PYTHON) -m jetcml.char.crosscheck $(1) --table $$< --corners $(CORNERS) --out $$@ \
+	  --buffer-table build/tables/cml_buf.csv
 
 build/datasheets/$(1).rst: build/tables/$(1).csv $(if $(KIT_$(1)),build/tables/$(KIT_$(1)).csv) signoff | $(VENV)/ready
 	@mkdir -p build/datasheets

@@ -13,7 +13,8 @@ from pathlib import Path
 from jetcml import cells, unit
 
 from . import (MODELS, TOGGLE_SWING_MV, CharError, current_run, deck_text, load_corners,
-               parse_figures, pdk_root, read_table, run_deck, select_corners, with_max_step)
+               parse_divider_steps, parse_figures, pdk_root, read_table, run_deck, select_corners,
+               with_max_step)
 from . import supply
 from .netlist import devices, elements, spice_number
 
@@ -29,6 +30,7 @@ WINDOWS = {
     "idd_mean_ua": (0.95, 1.05),  # tail current at balance against the mean under data
     "idd_rms_ua":  (0.98, 1.02),  # Parseval sum of the FFT bins of the same window
     "tail_margin_mv": (0.80, 1.45),  # 2 Id / gm reads 5 to 15 mV below vdss in moderate inversion
+    "clk_q_ps":    (0.22, 0.50),  # buffer delay of the same load, short of the clock pair and regeneration
 }
 
 # 5 ps step of CI against a 1 ps run, made outside CI with --fine-step
@@ -471,6 +473,78 @@ def fine_step(cell, table, corner_names, netlist=None, kit_table=None, limits=LI
     return [row for found in results for row in found]
 
 
+# ------------------------------------------------------------------ latches
+LATCHES      = {"cml_latch_r": "benches/div_r.sp", "cml_latch_p": "benches/div_p.sp"}
+BUFFER       = "cml_buf"
+FMAX_ABOVE   = 1.25
+SEARCH_LINES = ("set flo = 1e9", "set fhi = 32e9", "repeat 8")
+
+
+def single_step(text, frequency_ghz):
+    """The divider deck with its fmax search cut to one step at the given clock."""
+    hertz = f"{frequency_ghz * 1e9:.9g}"
+    for line, new in zip(SEARCH_LINES, (f"set flo = {hertz}", f"set fhi = {hertz}", "repeat 1")):
+        if text.count(line) != 1:
+            raise CheckError(f"the divider deck holds {text.count(line)} lines {line!r}, not one")
+        text = text.replace(line, new)
+    return text
+
+
+def divider_step(log, frequency_ghz):
+    steps = parse_divider_steps(log)
+    if len(steps) != 1 or not math.isclose(steps[0][0], frequency_ghz, rel_tol=1e-6):
+        raise CheckError(f"the divider run at {frequency_ghz:g} GHz gives {len(steps)} steps")
+    _, swing, crossings, expected = steps[0]
+    return swing, swing >= TOGGLE_SWING_MV and crossings == expected
+
+
+def fmax_rows(corner, table_ghz, at_step, above_step, threshold=TOGGLE_SWING_MV):
+    """At the table's fmax the divider must divide, 25% above it it must not.
+
+    As with the toggle rows, the swing in mV stands in the ratio column.
+    """
+    if not math.isfinite(table_ghz) or table_ghz <= 0:
+        raise CheckError(f"{corner} fmax_ghz: table value {table_ghz!r} is not a positive number")
+    (swing_at, divides_at), (swing_above, divides_above) = at_step, above_step
+    return [
+        Row(corner, "fmax_ghz", table_ghz, table_ghz, swing_at, threshold, None, divides_at),
+        Row(corner, "fmax_ghz_above", table_ghz, FMAX_ABOVE * table_ghz, swing_above, None,
+            threshold, not divides_above),
+    ]
+
+
+def latch_corner(cell, corner, row, buffer_row, netlist, others, workroot):
+    work = Path(workroot) / cell / corner.name
+    text = deck_text(corner, netlist, LATCHES[cell], others=others)
+    steps = []
+    for name, frequency in (("at", row["fmax_ghz"]), ("above", FMAX_ABOVE * row["fmax_ghz"])):
+        log = run_deck(single_step(text, frequency), work / f"fmax_{name}")
+        steps.append(divider_step(log, frequency))
+    rows = [compare(corner.name, "clk_q_ps", row["clk_q_ps"], buffer_row["delay_ps"])]
+    return rows + fmax_rows(corner.name, row["fmax_ghz"], *steps)
+
+
+def latch_check(cell, table, corner_names, buffer_table, netlist=None, limits=LIMITS,
+                workroot=WORK):
+    """Clock-to-Q against the buffer delay, and fmax against runs at and above it."""
+    entry = cells.load(cell)
+    netlist = Path(netlist or f"build/extracted/{cell}.spice")
+    others = [Path(f"build/extracted/{name}.spice") for name in entry.uses]
+    corners = select_corners(load_corners(limits), corner_names)
+    _, rows = read_table(table)
+    _, buffer_rows = read_table(buffer_table)
+    for corner in corners:
+        for name, found in ((table, rows), (buffer_table, buffer_rows)):
+            if corner.name not in found or not matches_corner(found[corner.name], corner):
+                raise CheckError(f"table {name} has no row made at corner {corner.name}")
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        results = list(pool.map(lambda corner: latch_corner(
+            cell, corner, rows[corner.name], buffer_rows[corner.name], netlist, others, workroot),
+            corners))
+    sources = [table, buffer_table, netlist, LATCHES[cell]]
+    return sources, [found for rows in results for found in rows]
+
+
 # ------------------------------------------------------------------ report
 def kept_lines(path):
     """Fine-step lines of an earlier report, which a run without --fine-step keeps."""
@@ -500,9 +574,12 @@ def csv_line(row, run):
     return ",".join(cells)
 
 
-def write_report(path, inputs, rows, run, kept=()):
-    sources = [inputs.table, inputs.netlist, inputs.cdl, inputs.bench, inputs.check,
-               inputs.supply.deck]
+def buffer_sources(inputs):
+    return [inputs.table, inputs.netlist, inputs.cdl, inputs.bench, inputs.check,
+            inputs.supply.deck]
+
+
+def write_report(path, sources, rows, run, kept=()):
     lines = [f"# generated by jetcml/char/crosscheck.py from {', '.join(map(str, sources))}, do not edit",
              ",".join(COLUMNS)]
     lines += [csv_line(row, run) for row in rows] + list(kept)
@@ -513,7 +590,7 @@ def write_report(path, inputs, rows, run, kept=()):
 
 def describe(row):
     verdict = "pass" if row.passed else "FAIL"
-    if row.figure.startswith("toggle_ghz"):
+    if row.figure.startswith(("toggle_ghz", "fmax_ghz")):
         need = f">= {row.low:g}" if row.low is not None else f"< {row.high:g}"
         return (f"{row.corner:4} {row.figure:17} table {row.table:<9.4g} at {row.estimate:.4g} GHz "
                 f"swing {row.ratio:.4g} mV, needs {need} mV  {verdict}")
@@ -536,17 +613,24 @@ def main(argv=None):
                         help=f"also run the supply benches at a {FINE_STEP}s step; otherwise the "
                              "fine-step rows of --out are kept")
     parser.add_argument("--kit-table", help="default: tables/KIT.csv of the kit comparison")
+    parser.add_argument("--buffer-table", default=f"tables/{BUFFER}.csv",
+                        help="table of the buffer whose delay a latch is compared with")
     args = parser.parse_args(argv)
 
     try:
         run = current_run()
         kept = [] if args.fine_step else kept_lines(args.out)
-        inputs, rows = crosscheck(args.cell, args.table, args.corners, args.netlist, args.limits,
-                                  args.work, args.workers)
-        if args.fine_step:
+        if args.cell in LATCHES:
+            sources, rows = latch_check(args.cell, args.table, args.corners, args.buffer_table,
+                                        args.netlist, args.limits, args.work)
+        else:
+            inputs, rows = crosscheck(args.cell, args.table, args.corners, args.netlist,
+                                      args.limits, args.work, args.workers)
+            sources = buffer_sources(inputs)
+        if args.fine_step and args.cell not in LATCHES:
             rows += fine_step(args.cell, args.table, args.corners, args.netlist, args.kit_table,
                               args.limits, args.work, args.workers)
-        write_report(args.out, inputs, rows, run, kept)
+        write_report(args.out, sources, rows, run, kept)
     except CharError as error:
         print(f"crosscheck: error: {error}", file=sys.stderr)
         return 1
