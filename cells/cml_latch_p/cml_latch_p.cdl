@@ -21,6 +21,6 @@ XM6 HOLD CK_N TAIL VSS sg13_lv_nmos w=8u l=0.13u ng=6
 XM7 TAIL VBN VSS VSS sg13_lv_nmos w=51u l=0.3u ng=34
 
 * loads
-XP1 Q_N VBP VDD VDD sg13_lv_pmos w=5u l=0.13u ng=8
-XP2 Q VBP VDD VDD sg13_lv_pmos w=5u l=0.13u ng=8
+XP1 Q_N VBP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=8
+XP2 Q VBP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=8
 .ENDS cml_latch_p

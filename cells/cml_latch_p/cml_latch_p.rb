@@ -14,7 +14,7 @@ REGEN_NG    = 8
 CLOCK_W     = 8.0
 CLOCK_NG    = 6
 PAIR_L      = 0.13
-LOAD_W      = 5.0
+LOAD_W      = 4.0
 LOAD_L      = 0.13
 LOAD_NG     = 8
 

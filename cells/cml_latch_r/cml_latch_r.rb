@@ -7,15 +7,15 @@ require File.join($root, "template", "latch.rb")
 include Jetcml
 
 # ------------------------------------------------------------------ sizes
-TRACK_W     = 10.0     # total width
+TRACK_W     = 12.0     # total width
 TRACK_NG    = 8
-REGEN_W     = 10.0
-REGEN_NG    = 8
-CLOCK_W     = 8.0
-CLOCK_NG    = 6
+REGEN_W     = 8.0
+REGEN_NG    = 6
+CLOCK_W     = 16.0
+CLOCK_NG    = 12
 PAIR_L      = 0.13
 LOAD_W      = 0.5
-LOAD_L      = 2.6
+LOAD_L      = 3.1
 
 # ------------------------------------------------------------------ loads
 # Each load lies along x under its regeneration device, with the output head
