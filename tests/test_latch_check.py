@@ -80,14 +80,15 @@ def test_fmax_not_a_number_fails():
 @pytest.mark.parametrize("clk_q, passed", [(29.7 / 0.22, True), (29.7 / 0.5, True),
                                           (29.7 / 0.219, False), (29.7 / 0.501, False)])
 def test_clock_to_q_window_edges(clk_q, passed):
-    assert check.compare("ss", "clk_q_ps", clk_q, 29.7).passed is passed
+    assert check.compare("ss", "clk_q_ps", clk_q, 29.7, check.LATCH_WINDOWS).passed is passed
 
 
 def test_clock_to_q_off_by_two_fails():
     # a clock-to-Q near three buffer delays passes, and twice or half of it fails
-    assert check.compare("ss", "clk_q_ps", 90.0, 29.7).passed
-    assert not check.compare("ss", "clk_q_ps", 180.0, 29.7).passed
-    assert not check.compare("ss", "clk_q_ps", 45.0, 29.7).passed
+    windows = check.LATCH_WINDOWS
+    assert check.compare("ss", "clk_q_ps", 90.0, 29.7, windows).passed
+    assert not check.compare("ss", "clk_q_ps", 180.0, 29.7, windows).passed
+    assert not check.compare("ss", "clk_q_ps", 45.0, 29.7, windows).passed
 
 
 # ------------------------------------------------------------------ tables

@@ -30,7 +30,9 @@ WINDOWS = {
     "idd_mean_ua": (0.95, 1.05),  # tail current at balance against the mean under data
     "idd_rms_ua":  (0.98, 1.02),  # Parseval sum of the FFT bins of the same window
     "tail_margin_mv": (0.80, 1.45),  # 2 Id / gm reads 5 to 15 mV below vdss in moderate inversion
-    "clk_q_ps":    (0.22, 0.50),  # buffer delay of the same load, short of the clock pair and regeneration
+}
+LATCH_WINDOWS = {
+    "clk_q_ps": (0.22, 0.50),  # buffer delay of the same load, short of the clock pair and regeneration
 }
 
 # 5 ps step of CI against a 1 ps run, made outside CI with --fine-step
@@ -520,7 +522,7 @@ def latch_corner(cell, corner, row, buffer_row, netlist, others, workroot):
     for name, frequency in (("at", row["fmax_ghz"]), ("above", FMAX_ABOVE * row["fmax_ghz"])):
         log = run_deck(single_step(text, frequency), work / f"fmax_{name}")
         steps.append(divider_step(log, frequency))
-    rows = [compare(corner.name, "clk_q_ps", row["clk_q_ps"], buffer_row["delay_ps"])]
+    rows = [compare(corner.name, "clk_q_ps", row["clk_q_ps"], buffer_row["delay_ps"], LATCH_WINDOWS)]
     return rows + fmax_rows(corner.name, row["fmax_ghz"], *steps)
 
 
