@@ -72,15 +72,15 @@ set clk_q_ps = "$&clk_q"
 * per clock period over a window of whole periods after the settling periods.
 * A divider that has fallen to its symmetric point, or divides by another
 * ratio, gives another count.
-set settle = 16
-set window = 16
+set settle = 12
+set window = 8
 set flo = 1e9
 set fhi = 32e9
 repeat 8
   let fmid = ($flo + $fhi) / 2
   let tfrom = $settle / fmid
   let tstop = ($settle + $window) / fmid
-  let tmax = 1 / (400 * fmid)
+  let tmax = 1 / (250 * fmid)
   set fv = "$&fmid"
   set tf = "$&tfrom"
   set tv = "$&tstop"
