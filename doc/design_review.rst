@@ -71,7 +71,12 @@ across the whole design. Its nine findings are listed below.
        3.3 and 3.4).
      - The div_p swing rows at tt and ss, and the VBP settling row of the
        bias bench (bias.settle_ns).
-     - Not built. ``jetcml:spec:div_p_swing``, ``jetcml:spec:bias_settle``
+     - Partly built. cml_latch_p drives its PMOS loads (4 um in 8
+       fingers, sized for ss) from VBP, which the divider benches set with
+       an ideal replica of one load held 0.3 V below VDD and bounded to the
+       rails (VBP 0.348 V at tt, 0.165 V at ss, run b7452ce). div_p_swing
+       is met at tt (327.3 mV) and missed at ss (204.0 mV), see section 6.
+       ``jetcml:spec:div_p_swing``, ``jetcml:spec:bias_settle``
    * - R4
      - On two cores the kit's 7 x 7 Liberty grids, a 2 ps study step and a
        spec-row fault that re-runs the study would take 98 to 129 minutes,
@@ -93,7 +98,12 @@ across the whole design. Its nine findings are listed below.
        current of cml_bias (section 3.2).
      - The latch headroom row latch_tail_margin, added with the latches,
        and the slice row slice.tail_margin_mv at ss.
-     - Not built. ``jetcml:spec:slice_tail_margin``
+     - Partly built. Both latches sit on the 51/0.3 um unit tail.
+       latch_tail_margin reads 105.2 mV for cml_latch_r (12 um track and
+       16 um clock pairs) and 70.8 mV for cml_latch_p at ss (run b7452ce).
+       The row is out of reach for cml_latch_p with a divider that divides
+       (section 6). ``jetcml:spec:latch_tail_margin``,
+       ``jetcml:spec:slice_tail_margin``
    * - R6
      - Stock ORFS on jetcml_site rows inserts sg13g2_buf_1 at the ports
        (DPL-0036), and the kit fillers and clock-tree buffers cannot be
@@ -156,8 +166,11 @@ design.
      - pytest cases in which the TIE of two records with unequal edge
        counts, and of two with opposite first polarity, must fail. The
        study log prints the edge counts.
-     - Not built for the dividers. ``start`` is set for every latch when
-       the latches are built.
+     - Partly built. Every divider run starts from the same 50 mV
+       differential .ic on the master output (benches div_r.sp and
+       div_p.sp), and signoff ``start`` sets Q high for both latches. The
+       TIE step of the supply study is not built.
+       ``plan:study:supply``
    * - L2
      - rppd at wcs (about 286 ohm per square) with the 230 uA of cml_bias at
        ss swings 376 mV. A cell driven by such a neighbour keeps about
@@ -170,7 +183,12 @@ design.
      - The latch headroom row latch_tail_margin, and the slice row
        slice.tail_margin_mv at ss with every cell driven by a cml_buf on
        cml_bias.
-     - Not built. ``jetcml:spec:slice_tail_margin``
+     - Partly built. latch_tail_margin drives each latch from a
+       cml_buf on 230 uA with the cml_buf swing of that corner, and its
+       clock from a second one. It is met by cml_latch_r and missed by
+       cml_latch_p (section 6). The slice row is issue 11.
+       ``jetcml:spec:latch_tail_margin``,
+       ``jetcml:spec:slice_tail_margin``
    * - L3
      - Liberty delay thresholds at 87.5% of VDD sit at mid-swing only at tt.
        At ss (1.08 V, 376 mV of swing) the single-ended threshold is 53 mV
@@ -354,7 +372,7 @@ The six findings are listed below.
        at ss that keep the cml_buf tail row (template datasheet, section
        5.1, run 2cf8bf2). cml_buf moved to it with a 5.2 um pair and
        3.1 um loads and meets every locked buf row at tt and ss after
-       extraction (run f9d655c). The buf_tail_margin row reads 70.9 mV at
+       extraction (run b7452ce). The buf_tail_margin row reads 70.9 mV at
        ss against 100 mV. Its three attempts are held in the row's
        out_of_reach: the cell as built (70.9 mV, delay 29.70 ps), a 6.6 um
        pair with 2.8 um loads (99.8 mV, delay 33.24 ps) and a 7.2 um pair
@@ -427,3 +445,93 @@ The six findings are listed below.
        moved the IDD mean, peak to peak and RMS of cml_buf by 0.0, -1.0
        and +2.3% at tt and by 0.0, +0.1 and +1.9% at ss, and those of the
        kit pair by -0.1, +0.1 and +0.2% at tt.
+
+
+6 Latch attempts
+================
+
+The latches were sized on extracted layouts of the shared latch generator,
+each run with the divider bench at ss (``jetcml/char``, 8 fmax steps between
+1 and 32 GHz). The sizes are the track, regeneration and clock pair widths
+with their finger counts, and the load. The first row of each latch is the
+cell as committed (run b7452ce). The other rows were made with the
+generator and benches of 0ac6645 with the sizes changed, with 16 counted
+periods in place of the 8 of the committed bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 10 10 10 10 16
+
+   * - Cell
+     - Sizes (um / fingers)
+     - Swing (mV)
+     - Clock to Q (ps)
+     - fmax (GHz)
+     - Margin (mV)
+     - Rows missed
+   * - cml_latch_r
+     - 12/8, 8/6, 16/12, rppd 3.1 um (as built)
+     - 381.4
+     - 96.0
+     - 4.027
+     - 105.2
+     - clk_q
+   * - cml_latch_r
+     - 8/6, 8/6, 8/6, rppd 3.0 um
+     - 347.3
+     - 89.1
+     - 4.148
+     - 57.0
+     - clk_q, margin
+   * - cml_latch_r
+     - 10/8, 8/6, 12/8, rppd 3.0 um
+     - 362.4
+     - 93.2
+     - 4.027
+     - 84.8
+     - clk_q, margin
+   * - cml_latch_r
+     - 12/8, 8/6, 16/12, rppd 2.8 um
+     - 335.1
+     - 89.9
+     - 3.664
+     - 106.1
+     - clk_q, fmax
+   * - cml_latch_p
+     - 10/8, 10/8, 8/6, PMOS 4 um in 8 (as built)
+     - 204.0
+     - 83.2
+     - 1.484
+     - 70.8
+     - swing, clk_q, fmax, margin
+   * - cml_latch_p
+     - 12/8, 8/6, 16/12, PMOS 4 um in 8
+     - 37.6
+     - n/a
+     - 1.0
+     - 110.2
+     - rests at its symmetric point
+   * - cml_latch_p
+     - 12/8, 8/6, 16/12, PMOS 5 um in 8
+     - 36.6
+     - n/a
+     - 1.0
+     - 110.5
+     - rests at its symmetric point
+   * - cml_latch_p
+     - 8/6, 8/6, 8/6, PMOS 4 um in 8
+     - 37.8
+     - n/a
+     - 1.0
+     - 61.0
+     - rests at its symmetric point
+
+No attempt brings clock-to-Q near 60 ps. The schematic probes of the jetcml
+architecture, section 3.2.1, gave 58 to 73 ps before wiring, and the
+extracted latches add about 20 ps, most of it from the side coupling of the
+full-height drain and source strips of the PCells on Q (5.3 fF of wiring on
+each output of cml_latch_r). A fmax of 1.0 GHz means that no step of the
+search divided. Three of the p latches rest at their symmetric point at ss,
+while cml_latch_r with the same pairs divides. The cause in the PMOS loads
+was not probed further. A clock-to-Q of n/a was not measured. The rows that stay
+unmet are listed in signoff/pending with these records.
