@@ -12,9 +12,11 @@ The table lists the cells built so far. Their datasheets are in `doc/datasheets/
 template is described in `doc/template.rst`, and what is not built or not met yet is listed in
 `signoff/pending`.
 
-| cell    | function                                         | size            |
-|---------|--------------------------------------------------|-----------------|
-| cml_buf | differential buffer, rppd loads, unit tail       | 21 sites, 10.08 x 7.56 um |
+| cell        | function                                              | size                      |
+|-------------|-------------------------------------------------------|---------------------------|
+| cml_buf     | differential buffer, rppd loads, unit tail            | 51 sites, 24.48 x 7.56 um |
+| cml_latch_r | latch, track and regeneration pairs on a clock pair, rppd loads (rival A) | 63 sites, 30.24 x 7.56 um |
+| cml_latch_p | latch as cml_latch_r with PMOS loads on VBP (rival B) | 55 sites, 26.40 x 7.56 um |
 
 ## 2. Tools
 
