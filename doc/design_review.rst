@@ -74,7 +74,7 @@ across the whole design. Its nine findings are listed below.
      - Partly built. cml_latch_p drives its PMOS loads (4 um in 8
        fingers, sized for ss) from VBP, which the divider benches set with
        an ideal replica of one load held 0.3 V below VDD and bounded to the
-       rails (VBP 0.348 V at tt, 0.165 V at ss, run b7452ce). div_p_swing
+       rails (VBP 0.348 V at tt, 0.165 V at ss, run 690d033). div_p_swing
        is met at tt (327.3 mV) and missed at ss (204.0 mV), see section 6.
        ``jetcml:spec:div_p_swing``, ``jetcml:spec:bias_settle``
    * - R4
@@ -100,7 +100,7 @@ across the whole design. Its nine findings are listed below.
        and the slice row slice.tail_margin_mv at ss.
      - Partly built. Both latches sit on the 51/0.3 um unit tail.
        latch_tail_margin reads 105.2 mV for cml_latch_r (12 um track and
-       16 um clock pairs) and 70.8 mV for cml_latch_p at ss (run b7452ce).
+       16 um clock pairs) and 70.8 mV for cml_latch_p at ss (run 690d033).
        The row is out of reach for cml_latch_p with a divider that divides
        (section 6). ``jetcml:spec:latch_tail_margin``,
        ``jetcml:spec:slice_tail_margin``
@@ -372,7 +372,7 @@ The six findings are listed below.
        at ss that keep the cml_buf tail row (template datasheet, section
        5.1, run 2cf8bf2). cml_buf moved to it with a 5.2 um pair and
        3.1 um loads and meets every locked buf row at tt and ss after
-       extraction (run b7452ce). The buf_tail_margin row reads 70.9 mV at
+       extraction (run 690d033). The buf_tail_margin row reads 70.9 mV at
        ss against 100 mV. Its three attempts are held in the row's
        out_of_reach: the cell as built (70.9 mV, delay 29.70 ps), a 6.6 um
        pair with 2.8 um loads (99.8 mV, delay 33.24 ps) and a 7.2 um pair
@@ -454,7 +454,7 @@ The latches were sized on extracted layouts of the shared latch generator,
 each run with the divider bench at ss (``jetcml/char``, 8 fmax steps between
 1 and 32 GHz). The sizes are the track, regeneration and clock pair widths
 with their finger counts, and the load. The first row of each latch is the
-cell as committed (run b7452ce). The other rows were made with the
+cell as committed (run 690d033). The other rows were made with the
 generator and benches of 0ac6645 with the sizes changed, with 16 counted
 periods in place of the 8 of the committed bench.
 

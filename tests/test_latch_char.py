@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 import shutil
 from pathlib import Path
 from types import SimpleNamespace
@@ -250,7 +251,8 @@ def test_divider_bench_on_the_schematic(tmp_path):
                              tmp_path / "run", others=[ROOT / "cells" / "cml_buf" / "cml_buf.cdl"])
     log = (tmp_path / "run" / "ngspice.log").read_text()
     steps = char.parse_divider_steps(log)
-    assert len(steps) == 8 and {expected for *_, expected in steps} == {WINDOW}
+    window = int(re.search(r"^set window = (\d+)$", (ROOT / bench.deck).read_text(), re.M).group(1))
+    assert len(steps) == 8 and {expected for *_, expected in steps} == {window}
     assert figures["tail_ua"] == pytest.approx(200, rel=0.05)
     assert figures["swing_mv"] > 200 and 0 < figures["clk_q_ps"] < 500
     assert math.isfinite(figures["fmax_ghz"]) and figures["fmax_ghz"] >= 1.0
