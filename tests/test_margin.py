@@ -46,7 +46,7 @@ def test_bench_margin_agrees_with_the_hand_estimate(tmp_path):
     tail = char.parse_figures(char.run_deck(deck, tmp_path / "estimate"), ["tail_gm_s", "tail_id_a"])
     assert 180e-6 < tail["tail_id_a"] < 230e-6
     estimate = check.margin_estimate(figures["tail_vds_mv"], tail["tail_id_a"], tail["tail_gm_s"])
-    assert check.compare_margin("ss", figures["tail_margin_mv"], estimate).passed
+    assert check.compare("ss", "tail_margin_mv", figures["tail_margin_mv"], estimate, signed=True).passed
 
 
 # ------------------------------------------------------------------ estimate
@@ -74,13 +74,13 @@ def test_unusable_operating_point_fails(id_a, gm_s):
     (-70.0, -80.0, True),    # a tail in triode on both
 ])
 def test_margin_window(table, estimate, passed):
-    assert check.compare_margin("ss", table, estimate).passed is passed
+    assert check.compare("ss", "tail_margin_mv", table, estimate, signed=True).passed is passed
 
 
 @pytest.mark.parametrize("table, estimate", [(0.0, 10.0), (math.nan, 10.0), (70.0, math.inf)])
 def test_margin_without_ratio_fails(table, estimate):
     with pytest.raises(CharError):
-        check.compare_margin("ss", table, estimate)
+        check.compare("ss", "tail_margin_mv", table, estimate, signed=True)
 
 
 def test_bench_without_slice_reference_fails():

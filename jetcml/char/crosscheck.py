@@ -194,27 +194,22 @@ def margin_estimate(vds_mv, id_a, gm_s):
 
 
 # ------------------------------------------------------------------ comparison
-def compare(corner, figure, table, estimate, windows=WINDOWS):
+def compare(corner, figure, table, estimate, windows=WINDOWS, signed=False):
+    """Ratio of estimate to table against the figure's window.
+
+    A signed figure, such as a margin, may be negative, so only a ratio of the
+    same sign can pass; every other figure must be positive.
+    """
     if figure not in windows:
         raise CheckError(f"figure {figure} has no window")
     for name, value in (("table", table), ("estimate", estimate)):
-        if not math.isfinite(value) or value <= 0:
+        if not math.isfinite(value) or (value <= 0 and not signed):
             raise CheckError(f"{corner} {figure}: {name} value {value!r} is not a positive number")
+    if table == 0:
+        raise CheckError(f"{corner} {figure}: a table value of 0 has no ratio")
     low, high = windows[figure]
     ratio = estimate / table
     return Row(corner, figure, table, estimate, ratio, low, high, low <= ratio <= high)
-
-
-def compare_margin(corner, table, estimate, windows=WINDOWS):
-    """A margin may be negative, so only a ratio of the same sign can pass."""
-    for name, value in (("table", table), ("estimate", estimate)):
-        if not math.isfinite(value):
-            raise CheckError(f"{corner} tail_margin_mv: {name} value {value!r} is not a number")
-    if table == 0:
-        raise CheckError(f"{corner} tail_margin_mv: a table margin of 0 has no ratio")
-    low, high = windows["tail_margin_mv"]
-    ratio = estimate / table
-    return Row(corner, "tail_margin_mv", table, estimate, ratio, low, high, low <= ratio <= high)
 
 
 def toggle_rows(corner, table_ghz, swing_at_mv, swing_above_mv, threshold=TOGGLE_SWING_MV):
@@ -427,8 +422,8 @@ def check_corner(inputs, corner, workroot):
         compare(name, "gain_vv", row["gain_vv"], gain_estimate(figures["gm_pair_s"], resistance)),
         compare(name, "delay_ps", row["delay_ps"], delay_estimate(resistance, capacitance)),
         compare(name, "cin_ff", row["cin_ff"], (figures["cgate_pair_f"] + inputs.wiring_f) * 1e15),
-        compare_margin(name, row["tail_margin_mv"],
-                       margin_estimate(row["tail_vds_mv"], tail["tail_id_a"], tail["tail_gm_s"])),
+        compare(name, "tail_margin_mv", row["tail_margin_mv"],
+                margin_estimate(row["tail_vds_mv"], tail["tail_id_a"], tail["tail_gm_s"]), signed=True),
     ]
     rows += supply_rows(name, row, *waveform)
     rows += toggle_rows(name, row["toggle_ghz"], figures["swing_at_mv"], figures["swing_above_mv"])
