@@ -6,7 +6,7 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from jetcml.char import CharError, read_toml
+from jetcml.char import RUNNERS, CharError, read_toml
 from jetcml.char.supply import FIGURES as SUPPLY_FIGURES
 
 
@@ -28,6 +28,7 @@ class Bench:
     setup: str
     figures: tuple
     supply: str | None = None
+    runner: str | None = None
 
     @property
     def names(self):
@@ -59,6 +60,9 @@ class Cell:
     transfer_setup: str | None
     kit: Kit | None
     uses: tuple = ()
+    transfer_title: str | None = None
+    transfer_axes: tuple = ()
+    transfer_sweep: tuple = ()
 
     @property
     def figures(self):
@@ -108,8 +112,13 @@ def read_benches(entries, where):
         supply = field(entry, "supply", place, default=None)
         if supply is not None and [figure.name for figure in figures] != SUPPLY_FIGURES:
             raise CellFileError(f"{place} is a supply bench and must list {', '.join(SUPPLY_FIGURES)}")
+        runner = field(entry, "runner", place, default=None)
+        if runner is not None and runner not in RUNNERS:
+            raise CellFileError(f"{place} names the unknown runner {runner!r}")
+        if runner is not None and supply is not None:
+            raise CellFileError(f"{place} is both a supply bench and a runner")
         benches.append(Bench(field(entry, "deck", place), field(entry, "title", place),
-                             field(entry, "setup", place), tuple(figures), supply))
+                             field(entry, "setup", place), tuple(figures), supply, runner))
     return tuple(benches)
 
 
@@ -123,6 +132,19 @@ def read_uses(data, cell, where):
     if len(set(names)) != len(names):
         raise CellFileError(f"{where}: uses names a cell twice")
     return tuple(names)
+
+
+def read_sweep(table, where):
+    """From, to and step of a transfer sweep, which must hold a whole number of steps."""
+    sweep = field(table, "sweep", where, list)
+    if len(sweep) != 3 or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                                  for value in sweep):
+        raise CellFileError(f"{where}: sweep is garbled")
+    start, stop, step = (float(value) for value in sweep)
+    count = (stop - start) / step if step > 0 else 0.5
+    if not stop > start or abs(count - round(count)) > 1e-6:
+        raise CellFileError(f"{where}: sweep {start:g} to {stop:g} in steps of {step:g} is garbled")
+    return start, stop, step
 
 
 def read_kit(table, where):
@@ -150,6 +172,7 @@ def load(cell, root="."):
     if not all(isinstance(text, str) and text.strip() for text in pins.values()):
         raise CellFileError(f"{where}: a pin description is garbled")
     transfer = field(data, "transfer", where, dict, default=None)
+    place = f"{where} [transfer]"
     kit = field(data, "kit", where, dict, default=None)
     return Cell(
         name=cell,
@@ -159,8 +182,12 @@ def load(cell, root="."):
         signoff_bench=field(data, "signoff_bench", where),
         pins=pins,
         benches=read_benches(data.get("bench"), where),
-        transfer_bench=field(transfer, "bench", f"{where} [transfer]") if transfer else None,
-        transfer_setup=field(transfer, "setup", f"{where} [transfer]") if transfer else None,
+        transfer_bench=field(transfer, "bench", place) if transfer else None,
+        transfer_setup=field(transfer, "setup", place) if transfer else None,
         kit=read_kit(kit, where) if kit is not None else None,
         uses=read_uses(data, cell, where),
+        transfer_title=field(transfer, "title", place) if transfer else None,
+        transfer_axes=(field(transfer, "input", place), field(transfer, "output", place))
+        if transfer else (),
+        transfer_sweep=read_sweep(transfer, place) if transfer else (),
     )

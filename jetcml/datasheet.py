@@ -26,13 +26,11 @@ WORK_DIR    = "build/transfer"
 SITE_UM     = 0.48
 
 # ------------------------------------------------------------------ plot
-# The sweep is set by the dc line of the transfer bench. These numbers only
-# check what ngspice wrote, so a changed bench fails instead of plotting wrong.
+# The sweep is set by the dc line of the transfer bench. The description
+# file's sweep only checks what ngspice wrote, so a changed bench fails
+# instead of plotting wrong.
 PLOT_INCHES = (6.4, 4.0)
 PLOT_DPI    = 100
-SWEEP_FROM  = -0.3
-SWEEP_TO    = 0.3
-SWEEP_STEP  = 0.005
 
 # ------------------------------------------------------------------ table columns
 CORNER_COLUMNS = {
@@ -294,15 +292,17 @@ def transfer_points(cell, workdir, limits=LIMITS, netlist=None, corner="tt"):
             raise DatasheetError(f"{output} has a value that is not finite: {line!r}")
         points.append(pair)
 
-    count = round((SWEEP_TO - SWEEP_FROM) / SWEEP_STEP) + 1
-    if len(points) != count or not math.isclose(points[0][0], SWEEP_FROM, abs_tol=1e-9) \
-            or not math.isclose(points[-1][0], SWEEP_TO, abs_tol=1e-9):
-        raise DatasheetError(f"{output} does not hold the sweep from {SWEEP_FROM:g} V "
-                             f"to {SWEEP_TO:g} V in {count} points")
+    start, stop, step = entry.transfer_sweep
+    count = round((stop - start) / step) + 1
+    if len(points) != count or not math.isclose(points[0][0], start, abs_tol=1e-9) \
+            or not math.isclose(points[-1][0], stop, abs_tol=1e-9):
+        raise DatasheetError(f"{output} does not hold the sweep from {start:g} V "
+                             f"to {stop:g} V in {count} points")
     return chosen, points
 
 
-def plot_transfer(points, image):
+def plot_transfer(points, image, axes_labels=("Differential input A - A_N (V)",
+                                               "Differential output Y - Y_N (V)")):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -313,9 +313,9 @@ def plot_transfer(points, image):
     axes.plot([x for x, _ in points], [y for _, y in points], color="tab:blue", linewidth=1.8)
     axes.axhline(0, color="0.6", linewidth=0.8)
     axes.axvline(0, color="0.6", linewidth=0.8)
-    axes.set_xlim(SWEEP_FROM, SWEEP_TO)
-    axes.set_xlabel("Differential input A - A_N (V)")
-    axes.set_ylabel("Differential output Y - Y_N (V)")
+    axes.set_xlim(points[0][0], points[-1][0])
+    axes.set_xlabel(axes_labels[0])
+    axes.set_ylabel(axes_labels[1])
     axes.grid(True, color="0.9")
     figure.tight_layout()
     # Software and the creation date would change the PNG on every run
@@ -326,7 +326,7 @@ def plot_transfer(points, image):
 def draw_transfer(cell, image, workdir=None, limits=LIMITS, netlist=None):
     netlist = netlist or f"build/extracted/{cell}.spice"
     corner, points = transfer_points(cell, workdir or Path(WORK_DIR) / cell, limits, netlist)
-    plot_transfer(points, image)
+    plot_transfer(points, image, cell_entry(cell).transfer_axes)
     try:
         run = char.current_run()
     except CharError as error:
@@ -496,15 +496,19 @@ def transfer_section(entry, curve):
         return ""
     corner = curve.corner
     setup = wrap(entry.transfer_setup)
-    title = "Transfer curve"
+    title = entry.transfer_title
+    x_label, y_label = (re.sub(r"\s*\([^)]*\)$", "", label) for label in entry.transfer_axes)
+    caption = textwrap.fill(
+        f"{y_label} against {x_label[0].lower() + x_label[1:]} of ``{curve.netlist}`` at "
+        f"{corner.name} ({corner.vdd:g} V, {corner.temp:g} °C), simulated by ngspice with "
+        f"``{curve.bench}`` at commit {escape(curve.run)}.", 78, initial_indent="   ",
+        subsequent_indent="   ", break_on_hyphens=False, break_long_words=False)
     return (f"{title}\n{'=' * len(title)}\n\n"
-            f"The figure shows the DC transfer of the extracted cell at the {corner.name} corner.\n"
+            f"The figure shows a DC sweep of the extracted cell at the {corner.name} corner.\n"
             f"{setup}\n\n"
             f".. figure:: {curve.image}\n"
-            f"   :alt: DC transfer curve of {entry.name}\n\n"
-            f"   Differential output against differential input of ``{curve.netlist}`` at\n"
-            f"   {corner.name} ({corner.vdd:g} V, {corner.temp:g} °C), simulated by ngspice with\n"
-            f"   ``{curve.bench}`` at commit {escape(curve.run)}.\n")
+            f"   :alt: {title} of {entry.name}\n\n"
+            f"{caption}\n")
 
 
 def number_sections(text):

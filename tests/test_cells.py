@@ -128,13 +128,30 @@ def test_kit_with_no_corner_fails(tmp_path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ('setup = """\nBoth inputs sit', 'unused = """\nBoth inputs sit'),
-    ('bench = "benches/buf_transfer.sp"\n', ""),
+    ('setup  = """\nBoth inputs sit', 'unused = """\nBoth inputs sit'),
+    ('bench  = "benches/buf_transfer.sp"\n', ""),
+    ('title  = "Transfer curve"\n', ""),
+    ('input  = "Differential input A - A_N (V)"\n', ""),
+    ('sweep  = [-0.3, 0.3, 0.005]\n', ""),
 ])
-def test_transfer_without_bench_or_setup_fails(tmp_path, old, new):
+def test_transfer_without_a_key_fails(tmp_path, old, new):
     root = cell_tree(tmp_path, old, new)
-    with pytest.raises(CharError, match=r"\[transfer\] has no (bench|setup)"):
+    with pytest.raises(CharError, match=r"\[transfer\] has no (bench|setup|title|input|sweep)"):
         cells.load("cml_buf", root)
+
+
+@pytest.mark.parametrize("sweep", ["[0.3, -0.3, 0.005]", "[-0.3, 0.3, 0.007]", "[-0.3, 0.3]",
+                                   '[-0.3, 0.3, "5m"]', "[-0.3, 0.3, 0]"])
+def test_garbled_transfer_sweep_fails(tmp_path, sweep):
+    root = cell_tree(tmp_path, "sweep  = [-0.3, 0.3, 0.005]", f"sweep  = {sweep}")
+    with pytest.raises(CharError, match="sweep"):
+        cells.load("cml_buf", root)
+
+
+def test_transfer_sweep_is_read():
+    cell = cells.load("cml_buf")
+    assert cell.transfer_sweep == (-0.3, 0.3, 0.005)
+    assert cell.transfer_axes == ("Differential input A - A_N (V)", "Differential output Y - Y_N (V)")
 
 
 def test_pin_without_text_fails(tmp_path):

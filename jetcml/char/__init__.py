@@ -125,15 +125,14 @@ def with_max_step(text, step):
     return pattern.sub(f".csparam maxstep = {step}", text)
 
 
-def deck_text(corner, netlist, bench_path, title=None, others=()):
-    """The bench at a corner on the cell's netlist and those of the other cells it uses."""
+def corner_header(corner, netlist, others=()):
+    """Models, temperature, supply and netlists of a deck at a corner."""
     models = pdk_root() / MODELS
     netlists = [Path(netlist)] + [Path(other) for other in others]
     for path in netlists:
         if not path.is_file():
             raise CharError(f"netlist {path} is missing")
     header = [
-        f"* {title or Path(bench_path).stem} at {corner.name}",
         f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
         f".lib {models}/cornerRES.lib res_{corner.res}",
         f".lib {models}/cornerCAP.lib cap_{corner.cap}",
@@ -141,7 +140,18 @@ def deck_text(corner, netlist, bench_path, title=None, others=()):
         f".param vdd = {corner.vdd:g}",
     ]
     header += [f".include {path.resolve()}" for path in netlists]
-    return "\n".join(header) + "\n" + resolve_includes(bench_body(bench_path), Path(bench_path).parent)
+    return "\n".join(header) + "\n"
+
+
+def bench_deck(title, header, bench_path):
+    """A title line, the header and the body of the bench."""
+    return f"* {title}\n{header}" + resolve_includes(bench_body(bench_path), Path(bench_path).parent)
+
+
+def deck_text(corner, netlist, bench_path, title=None, others=()):
+    """The bench at a corner on the cell's netlist and those of the other cells it uses."""
+    return bench_deck(f"{title or Path(bench_path).stem} at {corner.name}",
+                      corner_header(corner, netlist, others), bench_path)
 
 
 def run_deck(text, workdir, timeout=TIMEOUT_S):
@@ -264,11 +274,27 @@ def check_divider(steps, reported_ghz, low=TOGGLE_LOW_GHZ, high=TOGGLE_HIGH_GHZ,
 
 
 # ------------------------------------------------------------------ tables
+def _bias_runner(corner, netlist, workdir, others):
+    from . import bias
+    return bias.run_benches(corner_header(corner, netlist, others), workdir)
+
+
+def _bias_loop_runner(corner, netlist, workdir, others):
+    from . import bias
+    return bias.run_loop(corner, netlist, workdir)
+
+
+# benches that run decks of their own, by the name a description file gives
+RUNNERS = {"bias": _bias_runner, "bias_loop": _bias_loop_runner}
+
+
 def run_bench(corner, netlist, bench, workdir, others=()):
     """Figures of one bench at one corner; a supply bench's come from its waveform."""
     from . import supply
 
     workdir = Path(workdir)
+    if bench.runner is not None:
+        return RUNNERS[bench.runner](corner, netlist, workdir, others)
     log = run_deck(deck_text(corner, netlist, bench.deck, others=others), workdir)
     if bench.supply is None:
         figures = parse_figures(log, bench.names)
