@@ -293,7 +293,7 @@ def run_bench(corner, netlist, bench, workdir, others=()):
     from . import supply
 
     workdir = Path(workdir)
-    if bench.runner is not None:
+    if getattr(bench, "runner", None) is not None:
         return RUNNERS[bench.runner](corner, netlist, workdir, others)
     log = run_deck(deck_text(corner, netlist, bench.deck, others=others), workdir)
     if bench.supply is None:
