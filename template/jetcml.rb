@@ -54,6 +54,15 @@ module Jetcml
     boundary:     [189, 4],
   }
 
+  # Layers that only some cells draw. They are made on first use, so that the
+  # layer tables of the other cells stay as they were.
+  MORE_LAYERS = {
+    nsd:          [7, 0],
+    salblock:     [28, 0],
+    via2:         [29, 0],
+    metal3:       [30, 0],
+  }
+
   # ------------------------------------------------------------------ cell builder
   class Cell
     attr_reader :layout, :top, :width
@@ -64,7 +73,7 @@ module Jetcml
       @layout.dbu = 0.001
       @top = @layout.create_cell(name)
       @width = sites * SITE_WIDTH
-      @layers = {}
+      @layers = Hash.new { |layers, key| layers[key] = @layout.layer(*MORE_LAYERS.fetch(key)) }
       LAYERS.each { |key, (layer, datatype)| @layers[key] = @layout.layer(layer, datatype) }
       draw_template
     end
@@ -140,6 +149,29 @@ module Jetcml
       centred_box(:metal2, x, y, land, land) if metal2
     end
 
+    # rhigh laid along x, drawn like rppd_horizontal
+    def rhigh_horizontal(w, l, x_left, y, mirror_about: nil)
+      cell = pcell("rhigh", { "w" => w * 1e-6, "l" => l * 1e-6, "b" => 0 })
+      anchor = x_left + l + RHIGH_HEAD
+      place(cell, RBA::Trans.new(1, false, dbu(anchor), dbu(y)), mirror_about: mirror_about)
+    end
+
+    # Via2 with Metal2 and Metal3 landings wide enough on every side
+    def via2(x, y, metal2: true, metal3: true)
+      centred_box(:via2, x, y, VIA_SIZE, VIA_SIZE)
+      land = VIA_SIZE + 2 * 0.05
+      centred_box(:metal2, x, y, land, land) if metal2
+      centred_box(:metal3, x, y, land, land) if metal3
+    end
+
+    # take a box out of what the top cell holds on one layer, template shapes included
+    def clear(layer, x1, y1, x2, y2)
+      shapes = @top.shapes(@layers[layer])
+      kept = RBA::Region.new(shapes) - RBA::Region.new(RBA::Box.new(dbu(x1), dbu(y1), dbu(x2), dbu(y2)))
+      shapes.clear
+      shapes.insert(kept)
+    end
+
     def write(path)
       @layout.write(path)
     end
@@ -194,6 +226,7 @@ module Jetcml
     end
   end
 
-  RPPD_HEAD = 0.43
+  RPPD_HEAD  = 0.43
+  RHIGH_HEAD = 0.43
 
 end

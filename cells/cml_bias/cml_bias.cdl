@@ -9,17 +9,17 @@
 XMN1  NG    NG    VSS   VSS   sg13_lv_nmos w=1u l=1u ng=1
 XMN2  Y     NG    NS    VSS   sg13_lv_nmos w=4u l=1u ng=4
 XMN2C PG    VC    Y     VSS   sg13_lv_nmos w=4u l=0.5u ng=4
-XR1   NS    VSS   VSS   rppd w=0.5u l=33u b=0
+XR1   NS    VSS   VDD   rppd w=0.5u l=33u b=0
 XMP3  PG    PG    VDD   VDD   sg13_lv_pmos w=9u l=1.5u ng=5
 XMP4  NG    PG    VDD   VDD   sg13_lv_pmos w=9u l=1.5u ng=5
 
 * cascode gate, one MN1 voltage and one core current through R2 above VSS
 XMPB  VC    PG    VDD   VDD   sg13_lv_pmos w=9u l=1.5u ng=5
-XR2   VC    NB    VSS   rppd w=0.5u l=50u b=0
+XR2   VC    NB    VDD   rppd w=0.5u l=50u b=0
 XMNB  NB    NB    VSS   VSS   sg13_lv_nmos w=1u l=1u ng=1
 
 * start-up: SU stays high and MS3 pulls PG down until the cascode gate rises
-XMS1  SU    VSS   VDD   VDD   sg13_lv_pmos w=0.5u l=4u ng=1
+XMS1  SU    VSS   VDD   VDD   sg13_lv_pmos w=0.5u l=3u ng=1
 XMS2  SU    VC    VSS   VSS   sg13_lv_nmos w=1u l=1u ng=1
 XMS3  PG    SU    VSS   VSS   sg13_lv_nmos w=0.5u l=2u ng=1
 

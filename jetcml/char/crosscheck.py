@@ -300,6 +300,18 @@ class Inputs:
     fingers: list
 
 
+def table_rows(table, needed, corner_names):
+    """Rows of these corners from a table that must hold the needed columns."""
+    columns, rows = read_table(table)
+    missing = [name for name in needed if name not in columns]
+    if missing:
+        raise CheckError(f"table {table} has no {', '.join(missing)}")
+    absent = [name for name in corner_names if name not in rows]
+    if absent:
+        raise CheckError(f"table {table} has no row for corner {', '.join(absent)}")
+    return {name: rows[name] for name in corner_names}
+
+
 def read_inputs(cell, table, corner_names, netlist=None):
     if cell not in CELLS:
         raise CheckError(f"cell {cell} has no cross-check")
@@ -312,14 +324,8 @@ def read_inputs(cell, table, corner_names, netlist=None):
         if not Path(path).is_file():
             raise CheckError(f"{path} is missing")
 
-    columns, rows = read_table(table)
-    needed = list(WINDOWS) + ["toggle_ghz", "idd_pp_ua", "tail_vds_mv"]
-    missing = [name for name in needed if name not in columns]
-    if missing:
-        raise CheckError(f"table {table} has no {', '.join(missing)}")
-    absent = [name for name in corner_names if name not in rows]
-    if absent:
-        raise CheckError(f"table {table} has no row for corner {', '.join(absent)}")
+    rows = table_rows(table, list(WINDOWS) + ["toggle_ghz", "idd_pp_ua", "tail_vds_mv"],
+                      corner_names)
 
     cdl_found = devices(Path(files["cdl"]).read_text(), files["cdl"], cell)
     bench_text = Path(files["bench"]).read_text()
@@ -329,7 +335,7 @@ def read_inputs(cell, table, corner_names, netlist=None):
     return Inputs(
         cell=cell, table=Path(table), netlist=netlist, cdl=Path(files["cdl"]),
         bench=Path(files["bench"]), check=Path(files["check"]),
-        rows={name: rows[name] for name in corner_names},
+        rows=rows,
         supply=supply_bench(cells.load(cell).benches, cell),
         wiring_f=wiring_capacitance(netlist_text, str(netlist), cell, PAIR_GATE),
         load=load_size(cdl_found, files["cdl"]),
@@ -722,23 +728,17 @@ def bias_inputs(table, corner_names, netlist):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CheckError(f"extracted netlist {netlist} is missing")
-    columns, rows = read_table(table)
-    needed = ["itail_ua", "itail_low_ua", "itail_high_ua", "follow_high_ua", "vbn_v", "vbp_v",
-              "replica_swing_mv", "supply_ua", "phase_margin_deg", "ugf_mhz", "loop_gain_db",
-              "startup_left_ua", "core_ua", "core_gm_us"]
-    missing = [name for name in needed if name not in columns]
-    if missing:
-        raise CheckError(f"table {table} has no {', '.join(missing)}")
-    absent = [name for name in corner_names if name not in rows]
-    if absent:
-        raise CheckError(f"table {table} has no row for corner {', '.join(absent)}")
+    rows = table_rows(table, ["itail_ua", "itail_low_ua", "itail_high_ua", "follow_high_ua",
+                              "vbn_v", "vbp_v", "replica_swing_mv", "supply_ua",
+                              "phase_margin_deg", "ugf_mhz", "loop_gain_db", "startup_left_ua",
+                              "core_ua", "core_gm_us"], corner_names)
     found = devices(netlist.read_text(), str(netlist), BIAS)
     where = str(netlist)
     pmos = "sg13_lv_pmos"
     core = _aspect(found, MOS_MODEL, "ng", ("ng", "vss"), where)
     output = _aspect(found, MOS_MODEL, "ng", ("y5", "vss"), where) / core
     return BiasInputs(
-        netlist=netlist, rows={name: rows[name] for name in corner_names},
+        netlist=netlist, rows=rows,
         resistor=_segments(found, "ns", "vss", where),
         divider=_segments(found, "vdd", "vss", where, "rhigh"),
         k=_aspect(found, MOS_MODEL, "ng", ("y", "ns"), where) / core,
