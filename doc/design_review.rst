@@ -393,11 +393,12 @@ The six findings are listed below.
        printed.
      - The div_p rows with a bounded replica, bias_replica_swing and
        slice_swing_p.
-     - Not built. Issue 5 sizes the PMOS loads for ss and runs the div_p
-       rows with a bounded ideal replica that prints VBP. Issue 10 adds
-       bias_replica_swing and issue 11 adds slice_swing_p.
-       ``jetcml:spec:div_p_swing``, ``jetcml:spec:bias_replica_swing``,
-       ``jetcml:spec:slice_swing_p``
+     - Partly built. Issue 5 sized the PMOS loads for ss (4 um in 8
+       fingers) and runs the div_p rows with a bounded ideal replica that
+       prints VBP. Issue 10 built the replica in cml_bias, whose amplifier
+       output stays between VSS and VDD. bias_replica_swing is met at tt and
+       ss after extraction (section 7). The slice row slice_swing_p is
+       issue 11. ``jetcml:spec:div_p_swing``, ``jetcml:spec:slice_swing_p``
    * - S4
      - The headroom rows of the project, taken at 376 mV and at balance or
        at 200 uA, read 45 to 50 mV better than the locked slice row. No work
@@ -425,10 +426,12 @@ The six findings are listed below.
        given as a table figure.
      - The bias bench rows, and the table figure as explained by the supply
        study.
-     - Not built. Issue 10 builds the bias bench with the drain held at the
-       tail Vds of a cell and gives the change with a drain that follows
-       VDD as a table figure. ``jetcml:spec:bias_itail``,
-       ``jetcml:spec:bias_line``
+     - Issue 10. The bias bench holds the drain of the unit tail at 0.3 V
+       while VDD moves, and bias_itail and bias_line are met at tt and ss
+       after extraction (section 7). The change with a drain that follows
+       VDD is the table figure line_follow_pct, 16.2% at tt and 14.5% at
+       ss. The supply study that explains it is not built.
+       ``plan:study:supply``
    * - S6
      - Single-cell supply benches at a 1 ps step, at tt and ss and for the
        kit pair as well, take the CI on two cores past 60 minutes. Only the
@@ -535,3 +538,88 @@ search divided. Three of the p latches rest at their symmetric point at ss,
 while cml_latch_r with the same pairs divides. The cause in the PMOS loads
 was not probed further. A clock-to-Q of n/a was not measured. The rows that stay
 unmet are listed in signoff/pending with these records.
+
+
+7 Bias
+======
+
+cml_bias follows the jetcml architecture, section 3.4, with four changes that
+the bias rows forced. Each was chosen from schematic probes made while sizing
+the cell, with its benches and the sizes changed. Those probes are not kept
+in the repository. The figures of the cell as built come from
+tables/cml_bias.csv, extracted, and name their run.
+
+* MN2 is cascoded. A plain beta multiplier with 1 or 2 um NMOS and a 1 um
+  PMOS mirror moved the unit tail current by 5.2 to 6.2% for VDD at +10% or
+  -10% at tt and ss, above the 5% of bias_line. The MN2 device in weak
+  inversion sees all of the supply's move on its drain. The cascode gate VC
+  sits one MN1 voltage and one core current through R2 above VSS, so it
+  tracks the core across corners, and the NMOS output mirror MN5 has a
+  cascode on the same gate. The cell moves its current by 3.8% at tt and
+  4.1% at ss.
+* The start-up branch senses the cascode gate VC and not NG. At ss the core
+  conducts a little through leakage during the VDD ramp, which raised NG far
+  enough to hold the sense device on against a weak pull-up. The start-up
+  then never acted and the ramp case took 221 ns. A stronger pull-up left the
+  start-up on at ff, where the tail current rose to 245 uA. Between the stuck
+  and the working state at ss VC rises by about 0.3 V and NG by about 0.2 V. With the pull-up of 0.5/3
+  um the extracted cell starts in 97.5 ns at tt and 169.4 ns at ss. MS3 sinks
+  33 uA from PG at tt and 16 uA at ss with the core held off, about a tenth of
+  the unit current.
+* The reference is 4/15 of VDD below VDD, from 15 equal rhigh units. A
+  reference made of the core current through an rppd resistor would follow
+  that current, which rises by a third from tt to ss, and the replica swing
+  would leave its 270 to 330 mV window. The fraction of VDD gives 320 mV at
+  1.2 V and 288 mV at 1.08 V.
+* The unit current is 170 uA at tt and 226 uA at ss, not 200 and 230. The
+  constant-gm current rises by 33% from tt to ss, and the cml_latch_p load of
+  the replica cannot carry more than about 230 uA at ss with 288 mV across
+  it while VBP stays above VSS. At 236 uA the replica swing read 339 mV with
+  VBP at 0.13 V, the floor of the amplifier.
+
+The table below gives the locked rows and the loop figures of the extracted
+cell (run 6ce291f).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 20
+
+   * - Figure
+     - tt
+     - ss
+     - Limit
+   * - Unit tail current (uA)
+     - 170.2
+     - 226.4
+     - 150 to 260
+   * - Line, drain at 0.3 V (%)
+     - 3.80
+     - 4.13
+     - at most 5
+   * - Start-up (ns)
+     - 97.5
+     - 169.4
+     - at most 200
+   * - Settling after 50 mV (ns)
+     - 16.6
+     - 38.4
+     - at most 50
+   * - Replica swing (mV)
+     - 316.6
+     - 302.4
+     - 270 to 330
+   * - VBP loop phase margin (degrees)
+     - 66.8
+     - 86.7
+     - none
+   * - Supply current (uA)
+     - 464.5
+     - 577.7
+     - none
+
+The settling row is set by VBP. A VDD step moves VBP with it through the
+capacitor from VBP to VDD, and the loop pulls it back within a few ns. The
+core then settles more slowly, because its positive feedback leaves it a time
+constant of some tens of ns, and the replica current follows VBN for that
+time. The start-up row at ss has 15% of margin and is the tightest bias row.
+

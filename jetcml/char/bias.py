@@ -21,8 +21,6 @@ ZERO_DECK = "benches/bias_zero.sp"
 PRINTED = ["itail_ua", "replica_swing_mv", "supply_ua", "vbn_v", "vbp_v", "itail_low_ua",
            "itail_high_ua", "follow_low_ua", "follow_high_ua", "vbn_step_v", "vbp_step_v",
            "step_at_s"]
-DERIVED = ["line_pct", "line_follow_pct", "startup_ns", "startup_ramp_ns", "startup_zero_ns",
-           "settle_ns"]
 RAMP    = "ramp.txt"
 ZERO    = "zero.txt"
 CURRENT = "itail"
@@ -37,6 +35,10 @@ FLOOR_UA      = 1.0      # an operating current below this is a core that never 
 
 class BiasError(CharError):
     pass
+
+
+class NotReached(BiasError):
+    """The waveform ends outside its band."""
 
 
 # ------------------------------------------------------------------ readers
@@ -58,7 +60,7 @@ def entry_time(times, values, low, high, start=0.0):
         return low <= value <= high
 
     if not inside(values[-1]):
-        raise BiasError(f"waveform ends at {values[-1]:g}, outside {low:g} to {high:g}")
+        raise NotReached(f"waveform ends at {values[-1]:g}, outside {low:g} to {high:g}")
     last = None
     for index in range(len(times) - 1, -1, -1):
         if times[index] < start:
@@ -125,6 +127,20 @@ def larger_change(nominal, low, high):
 
 
 # ------------------------------------------------------------------ figures
+def bounded(reader, *args, end, start=0.0):
+    """A reader's time, or the time left in the run when the band is never reached.
+
+    The second value is 1 when the band was reached and 0 when the time is only
+    a lower bound, which still fails any limit below the run's length.
+    """
+    try:
+        return reader(*args), 1.0
+    except NotReached as error:
+        print(f"bias: {error}; reported as the {(end - start) * 1e9:g} ns left in the run",
+              file=sys.stderr)
+        return end - start, 0.0
+
+
 def figures(log, ramp_folder, zero_folder):
     """Every bench figure from the ramp deck's log and the waveforms of both decks."""
     printed = parse_figures(log, PRINTED)
@@ -136,20 +152,30 @@ def figures(log, ramp_folder, zero_folder):
 
     ramp_file, zero_file = Path(ramp_folder) / RAMP, Path(zero_folder) / ZERO
     times, current = read_waveform(ramp_file, CURRENT)
-    ramp = startup_time(times, current, printed["itail_ua"])
+    ramp, ramp_reached = bounded(startup_time, times, current, printed["itail_ua"], end=times[-1])
     times, current = read_waveform(zero_file, CURRENT)
-    zero = startup_time(times, current, printed["itail_ua"])
+    zero, zero_reached = bounded(startup_time, times, current, printed["itail_ua"], end=times[-1])
     found["startup_ramp_ns"] = ramp * 1e9
     found["startup_zero_ns"] = zero * 1e9
     found["startup_ns"] = slowest(ramp, zero)[0] * 1e9
+    found["startup_reached"] = min(ramp_reached, zero_reached)
 
+    # A bias that never started has no operating point to step from, so its
+    # settling is the rest of the run as well.
     step = printed["step_at_s"]
-    settled = []
+    settled, reached = [], []
     for column, before, after in ((BIASES[0], printed["vbn_v"], printed["vbn_step_v"]),
                                   (BIASES[1], printed["vbp_v"], printed["vbp_step_v"])):
         times, values = read_waveform(ramp_file, column)
-        settled.append(settle_time(times, values, before, after, step))
+        if ramp_reached:
+            time, flag = bounded(settle_time, times, values, before, after, step, end=times[-1],
+                                 start=step)
+        else:
+            time, flag = times[-1] - step, 0.0
+        settled.append(time)
+        reached.append(flag)
     found["settle_ns"] = slowest(*settled)[0] * 1e9
+    found["settle_reached"] = min(reached)
     return found
 
 
