@@ -578,7 +578,7 @@ tables/cml_bias.csv, extracted, and name their run.
   VBP at 0.13 V, the floor of the amplifier.
 
 The table below gives the locked rows and the loop figures of the extracted
-cell (run 6ce291f).
+cell (run a7732cd).
 
 .. list-table::
    :header-rows: 1

@@ -8,7 +8,7 @@ of rival latch topologies judged on what they do to the supply.
 
 ## 1. Cells
 
-The table lists the cells built so far, with the sizes of the LEF written at run 690d033 (cml_bias at run 6ce291f). Their datasheets are in `doc/datasheets/`, the row
+The table lists the cells built so far, with the sizes of the LEF written at run 690d033 (cml_bias at run a7732cd). Their datasheets are in `doc/datasheets/`, the row
 template is described in `doc/template.rst`, and what is not built or not met yet is listed in
 `signoff/pending`.
 
