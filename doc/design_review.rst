@@ -617,6 +617,11 @@ cell (run a7732cd).
      - 577.7
      - none
 
+The ff, sf and fs rows of tables/cml_bias.csv (run fe8f8db, made outside CI)
+meet every bias row but one. At ff the replica swing is 341.8 mV, above the
+330 mV of bias_replica_swing, because the reference is 4/15 of 1.32 V. The
+rows are judged at tt and ss only, so this is not a pending row.
+
 The settling row is set by VBP. A VDD step moves VBP with it through the
 capacitor from VBP to VDD, and the loop pulls it back within a few ns. The
 core then settles more slowly, because its positive feedback leaves it a time
