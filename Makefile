@@ -2,7 +2,7 @@
 # Makefile    build, characterise and sign off the jetcml library
 # ==============================================================================
 
-CELLS    := cml_buf cml_latch_r cml_latch_p cml_bias
+CELLS    := cml_buf cml_latch_r cml_latch_p cml_bias cml_tap
 CORNERS  := tt ss
 ALL_CORNERS := tt ss ff sf fs
 BASE_PYTHON ?= python3

@@ -256,7 +256,12 @@ def spec_rows(entry, limits_path, data, report_path, config_path=None):
                      "value": value, "met": low <= value <= high,
                      "stretch": bool(spec.get("stretch", False)), "own": spec in own,
                      "out_of_reach": bool(spec.get("out_of_reach"))})
-    if not rows:
+    # A bench that signoff runs must hold rows; a bench of the project's alone has none.
+    if not rows and config_path is not None:
+        benches = char.read_toml(config_path, "sign-off configuration", DatasheetError).get("bench", [])
+        if any(entry.get("name") == bench for entry in benches):
+            raise DatasheetError(f"limits file {path} has no spec row of bench {bench}")
+    elif not rows:
         raise DatasheetError(f"limits file {path} has no spec row of bench {bench}")
     return rows
 
@@ -428,6 +433,8 @@ def bench_sections(benches, rows):
 
 
 def spec_table(rows):
+    if not rows:
+        return "No row of the specification judges this cell's bench, which signoff does not run."
     body = []
     for row in rows:
         name = f"``{row['name']}``" + (" (target)" if row["stretch"] else "") \

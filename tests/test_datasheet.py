@@ -4,6 +4,7 @@
 
 import json
 import re
+import types
 import shutil
 import struct
 from pathlib import Path
@@ -624,3 +625,28 @@ def test_command_takes_kit_table(tree, monkeypatch):
     out = Path("build/datasheets/cml_buf.rst")
     assert datasheet.main(["cml_buf", "--kit-table", f"build/{KIT_TABLE}", "--out", str(out)]) == 0
     assert f"``build/{KIT_TABLE}``" in (tree / out).read_text()
+
+
+# ------------------------------------------------------------------ bench of the project's own
+def tap_entry():
+    figure = types.SimpleNamespace(name="cvbn_ff")
+    return types.SimpleNamespace(signoff_bench="tap", figures=[figure])
+
+
+def test_bench_that_signoff_does_not_run_has_no_rows(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('kit = "ihp-sg13g2"\n')
+    config = tmp_path / "config.toml"
+    config.write_text('[[bench]]\nname = "buf"\ndeck = "benches/buf.sp"\n')
+    rows = datasheet.spec_rows(tap_entry(), limits, {"figures": {}}, "report.json", config)
+    assert rows == []
+    assert "No row of the specification" in datasheet.spec_table(rows)
+
+
+def test_signoff_bench_without_rows_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('kit = "ihp-sg13g2"\n')
+    config = tmp_path / "config.toml"
+    config.write_text('[[bench]]\nname = "tap"\ndeck = "benches/tap.sp"\n')
+    with pytest.raises(DatasheetError, match="no spec row of bench tap"):
+        datasheet.spec_rows(tap_entry(), limits, {"figures": {}}, "report.json", config)
