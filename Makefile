@@ -80,7 +80,7 @@ clean:
 
 # ------------------------------------------------------------------ per cell
 define cell_rules
-build/gds/$(1).gds: cells/$(1)/$(1).rb template/jetcml.rb
+build/gds/$(1).gds: cells/$(1)/$(1).rb $(wildcard template/*.rb)
 	@mkdir -p build/gds
 	$(KLAYOUT) -zz -r cells/$(1)/$(1).rb -rd root=. -rd out=$$@
 

@@ -3,7 +3,7 @@
 # ==============================================================================
 # klayout -zz -r cells/cml_bias/cml_bias.rb -rd root=. -rd out=build/gds/cml_bias.gds
 
-require File.join($root, "template", "jetcml.rb")
+require File.join($root, "template", "latch.rb")
 include Jetcml
 
 # ------------------------------------------------------------------ bands
@@ -40,17 +40,14 @@ R2_L        = 50.0
 RES_W       = 0.5
 LOW_PLACES  = { "rppd" => 0.30, "rhigh" => 0.26 }
 
-Mos = Struct.new(:kind, :w, :l, :ng, :x) do
-  def finger
-    w / ng
-  end
+# A device of the template's latch generator placed at x in its band
+class Mos < Device
+  attr_reader :kind, :x
 
-  def pitch
-    l + 0.38
-  end
-
-  def span
-    ng * pitch + REGION
+  def initialize(kind, w, l, ng, x)
+    super(w, l, ng)
+    @kind = kind
+    @x = x
   end
 
   def right
@@ -66,11 +63,7 @@ Mos = Struct.new(:kind, :w, :l, :ng, :x) do
   end
 
   def region(k)
-    x + REGION / 2 + k * pitch
-  end
-
-  def regions(parity)
-    (0..ng).select { |k| k % 2 == parity }.map { |k| region(k) }
+    super(x, k)
   end
 
   def gate_x
