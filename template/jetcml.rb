@@ -156,14 +156,6 @@ module Jetcml
       place(cell, RBA::Trans.new(1, false, dbu(anchor), dbu(y)), mirror_about: mirror_about)
     end
 
-    # Via2 with Metal2 and Metal3 landings wide enough on every side
-    def via2(x, y, metal2: true, metal3: true)
-      centred_box(:via2, x, y, VIA_SIZE, VIA_SIZE)
-      land = VIA_SIZE + 2 * 0.05
-      centred_box(:metal2, x, y, land, land) if metal2
-      centred_box(:metal3, x, y, land, land) if metal3
-    end
-
     # take a box out of what the top cell holds on one layer, template shapes included
     def clear(layer, x1, y1, x2, y2)
       shapes = @top.shapes(@layers[layer])
