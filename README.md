@@ -8,7 +8,7 @@ of rival latch topologies judged on what they do to the supply.
 
 ## 1. Cells
 
-The table lists the cells built so far, with the sizes of the LEF written at run 690d033 (cml_bias at run a7732cd). Their datasheets are in `doc/datasheets/`, the row
+The table lists the cells built so far, with the sizes of the LEF written at run 690d033 (cml_bias at run a7732cd, cml_tap at run 685a3cb). Their datasheets are in `doc/datasheets/`, the row
 template is described in `doc/template.rst`, and what is not built or not met yet is listed in
 `signoff/pending`.
 
@@ -18,6 +18,7 @@ template is described in `doc/template.rst`, and what is not built or not met ye
 | cml_latch_r | latch, track and regeneration pairs on a clock pair, rppd loads (rival A) | 63 sites, 30.24 x 7.56 um |
 | cml_latch_p | latch as cml_latch_r with PMOS loads on VBP (rival B) | 55 sites, 26.40 x 7.56 um |
 | cml_bias    | constant-gm bias with start-up and VBP replica, drives VBN and VBP | 307 sites, 147.36 x 7.56 um |
+| cml_tap     | row end with VBN and VBP decoupling                   | 16 sites, 7.68 x 7.56 um  |
 
 ## 2. Tools
 
