@@ -23,6 +23,10 @@ CHECKS     := $(CELLS:%=build/tables/%_check.csv)
 DATASHEETS := $(CELLS:%=build/datasheets/%.rst)
 CHAR_SOURCES := $(wildcard jetcml/*.py jetcml/char/*.py benches/*.sp benches/*.inc)
 
+# the slice of the supply study, a block of the row cells
+SLICE    := jetcml_slice
+SLICE_VIEWS := build/gds/$(SLICE).gds build/lef/$(SLICE).lef build/tables/$(SLICE).csv
+
 # other cells that a cell's benches instantiate, as its description file names them
 USES_cml_latch_r := cml_buf cml_latch_p
 USES_cml_latch_p := cml_buf cml_latch_r
@@ -54,12 +58,12 @@ test: all pytest $(CHECKS)
 pytest: $(NETLISTS) | $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(GDS) $(LEF) $(TABLES)
+signoff: $(GDS) $(LEF) $(TABLES) $(SLICE_VIEWS)
 	$(SIGNOFF) run $(CONFIG)
 
 corners: $(NETLISTS) | $(VENV)/ready
 	@mkdir -p build/tables
-	$(foreach cell,$(CELLS),$(PYTHON) -m jetcml.char $(cell) --corners $(ALL_CORNERS) --out build/tables/$(cell).csv;)
+	$(foreach cell,$(CELLS) $(SLICE),$(PYTHON) -m jetcml.char $(cell) --corners $(ALL_CORNERS) --out build/tables/$(cell).csv;)
 
 # The supply benches at a 1 ps step, against the 5 ps of CI; too slow for CI.
 steps: $(TABLES) $(KIT_TABLES) | $(VENV)/ready
@@ -70,9 +74,9 @@ steps: $(TABLES) $(KIT_TABLES) | $(VENV)/ready
 candidates: | $(VENV)/ready
 	$(PYTHON) -m jetcml.char.candidates --out build/tables/tail_candidates.csv
 
-views: $(LEF) $(TABLES) $(KIT_TABLES) $(CHECKS) $(DATASHEETS)
-	cp $(LEF) lef/
-	cp $(TABLES) $(KIT_TABLES) $(CHECKS) tables/
+views: $(LEF) $(TABLES) $(KIT_TABLES) $(CHECKS) $(DATASHEETS) $(SLICE_VIEWS)
+	cp $(LEF) build/lef/$(SLICE).lef lef/
+	cp $(TABLES) $(KIT_TABLES) $(CHECKS) build/tables/$(SLICE).csv tables/
 	cp $(DATASHEETS) build/datasheets/*.png doc/datasheets/
 
 clean:
@@ -114,6 +118,21 @@ $(if $(KIT_$(1)),build/tables/$(KIT_$(1)).csv): cells/$(1)/$(1).toml $(CHAR_SOUR
 endef
 
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
+
+# ------------------------------------------------------------------ slice
+build/gds/$(SLICE).gds: cells/$(SLICE)/$(SLICE).rb $(GDS) $(wildcard template/*.rb)
+	$(KLAYOUT) -zz -r $< -rd root=. -rd gds=build/gds -rd out=$@
+
+build/lef/$(SLICE).lef: build/gds/$(SLICE).gds cells/$(SLICE)/$(SLICE).cdl jetcml/lef.py | $(VENV)/ready
+	$(PYTHON) -m jetcml.lef cell --block --gds $< --cell $(SLICE) --cdl cells/$(SLICE)/$(SLICE).cdl --out $@
+
+build/extracted/$(SLICE).spice: build/gds/$(SLICE).gds cells/$(SLICE)/$(SLICE).cdl
+	$(SIGNOFF) extract $(CONFIG) $(SLICE)
+
+build/tables/$(SLICE).csv: build/extracted/$(SLICE).spice build/extracted/cml_buf.spice cells/$(SLICE)/$(SLICE).toml $(CHAR_SOURCES) | $(VENV)/ready
+	@mkdir -p build/tables
+	@if [ -f tables/$(SLICE).csv ] && [ ! -f $@ ]; then cp tables/$(SLICE).csv $@; fi
+	$(PYTHON) -m jetcml.char $(SLICE) --corners $(CORNERS) --out $@
 
 build/lef/jetcml_site.lef: jetcml/lef.py | $(VENV)/ready
 	$(PYTHON) -m jetcml.lef site --out $@

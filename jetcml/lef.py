@@ -345,11 +345,12 @@ def _piece_key(piece):
 # ------------------------------------------------------------------------------
 # Macro
 # ------------------------------------------------------------------------------
-def cell_lef(gds_path, cell, cdl_path, source=None):
+def cell_lef(gds_path, cell, cdl_path, source=None, block=False):
     """Return the text of the macro LEF of `cell`.
 
     `source` names the GDS in the header line and defaults to `gds_path`
-    relative to the working directory.
+    relative to the working directory. A block is placed on its own, so it
+    has neither site nor symmetry.
     """
     layout, top = load_cell(gds_path, cell)
     ports = read_ports(cdl_path, cell)
@@ -360,13 +361,13 @@ def cell_lef(gds_path, cell, cdl_path, source=None):
     lines = _preamble(source or _source_name(gds_path))
     lines += [
         f"MACRO {cell}",
-        "  CLASS CORE ;",
+        "  CLASS BLOCK ;" if block else "  CLASS CORE ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {cell} 0 0 ;",
         f"  SIZE {_short(_microns(box.width(), dbu))} BY {_short(f'{CELL_HEIGHT:.3f}')} ;",
-        "  SYMMETRY X Y ;",
-        f"  SITE {SITE_NAME} ;",
     ]
+    if not block:
+        lines += ["  SYMMETRY X Y ;", f"  SITE {SITE_NAME} ;"]
 
     # pins
     for port in ports:
@@ -424,13 +425,14 @@ def main(argv=None):
     cell.add_argument("--cell", required=True, help="cell name")
     cell.add_argument("--cdl",  required=True, help="CDL netlist with the cell subckt")
     cell.add_argument("--out",  required=True, help="output LEF file")
+    cell.add_argument("--block", action="store_true", help="a block of cells, CLASS BLOCK")
 
     args = parser.parse_args(argv)
     try:
         if args.command == "site":
             text = site_lef()
         else:
-            text = cell_lef(args.gds, args.cell, args.cdl)
+            text = cell_lef(args.gds, args.cell, args.cdl, block=args.block)
         write_lef(text, args.out)
     except LefError as error:
         print(f"lef: error: {' '.join(str(error).split())}", file=sys.stderr)

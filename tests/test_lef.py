@@ -162,6 +162,19 @@ def test_macro_header(probe):
     assert text.endswith("END LIBRARY\n")
 
 
+def test_block_header_has_no_site(probe):
+    text = lef.cell_lef(probe, CELL, CDL, block=True)
+    _, header = parse_lef(text)
+    assert header == {
+        "CLASS":    "BLOCK",
+        "ORIGIN":   "0 0",
+        "FOREIGN":  f"{CELL} 0 0",
+        "SIZE":     "0.96 BY 7.56",
+    }
+    assert lef.cell_lef(probe, CELL, CDL).replace("CLASS CORE", "CLASS BLOCK").count("PIN") \
+        == text.count("PIN")
+
+
 def test_pins_in_port_order(probe):
     text = lef.cell_lef(probe, CELL, CDL)
     order = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]

@@ -125,10 +125,10 @@ def with_max_step(text, step):
     return pattern.sub(f".csparam maxstep = {step}", text)
 
 
-def corner_header(corner, netlist, others=()):
+def corner_header(corner, netlist=None, others=()):
     """Models, temperature, supply and netlists of a deck at a corner."""
     models = pdk_root() / MODELS
-    netlists = [Path(netlist)] + [Path(other) for other in others]
+    netlists = ([Path(netlist)] if netlist is not None else []) + [Path(other) for other in others]
     for path in netlists:
         if not path.is_file():
             raise CharError(f"netlist {path} is missing")
@@ -284,8 +284,13 @@ def _bias_loop_runner(corner, netlist, workdir, others):
     return bias.run_loop(corner, netlist, workdir)
 
 
+def _slice_runner(corner, netlist, workdir, others):
+    from . import slice
+    return slice.run_slice(corner_header(corner), netlist, workdir)
+
+
 # benches that run decks of their own, by the name a description file gives
-RUNNERS = {"bias": _bias_runner, "bias_loop": _bias_loop_runner}
+RUNNERS = {"bias": _bias_runner, "bias_loop": _bias_loop_runner, "slice": _slice_runner}
 
 
 def run_bench(corner, netlist, bench, workdir, others=()):

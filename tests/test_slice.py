@@ -1,0 +1,102 @@
+# ==============================================================================
+# test_slice.py    tail margins and probe netlist of the slice bench
+# ==============================================================================
+
+import pytest
+
+from jetcml.char import CharError
+from jetcml.char import slice as bench
+
+LOG = """
+crossing xclk_tail 6.005e-09 0.4551 0.3897
+crossing xrm_tail 6.316e-09 0.4282 0.3893
+crossing xrs_tail 6.128e-09 0.4208 0.3888
+crossing xpm_tail 6.695e-09 0.4011 0.3891
+crossing xps_tail 6.184e-09 0.4006 0.3889
+swing_r_mv = 380.1
+swing_p_mv = 275.3
+supply_ua = 1409
+bias_ua = 464.4
+buf_ua = 189.0
+divider_r_ua = 381.9
+divider_p_ua = 374.1
+vbn_v = 0.3894
+vbp_v = 0.3587
+"""
+VDSS = {"xclk_tail": 0.136, "xrm_tail": 0.136, "xrs_tail": 0.136, "xpm_tail": 0.136,
+        "xps_tail": 0.136}
+
+
+# ------------------------------------------------------------------ least margin
+@pytest.mark.parametrize("found, expected", [
+    ({"xclk_tail": 319.0, "xrm_tail": 292.0, "xps_tail": 264.6}, (264.6, "xps_tail")),
+    ({"xps_tail": 264.6, "xrm_tail": 292.0, "xclk_tail": 319.0}, (264.6, "xps_tail")),
+    ({"xrm_tail": -12.0, "xps_tail": 264.6}, (-12.0, "xrm_tail")),
+    ({"xps_tail": 264.6, "xrm_tail": -12.0}, (-12.0, "xrm_tail")),
+])
+def test_least_margin_and_its_cell_in_both_orders(found, expected):
+    assert bench.least(found) == expected
+
+
+def test_no_margin_fails():
+    with pytest.raises(CharError, match="no margin"):
+        bench.least({})
+
+
+def test_figures_name_the_cell_of_the_least_margin():
+    found = bench.figures(LOG, VDSS)
+    assert found["tail_margin_mv"] == pytest.approx((0.4006 - 0.136) * 1e3)
+    assert list(bench.TAILS)[int(found["margin_tail"])] == "xps_tail"
+    assert found["margin_xclk_tail_mv"] == pytest.approx((0.4551 - 0.136) * 1e3)
+
+
+def test_tail_missing_from_the_log_fails():
+    log = "\n".join(line for line in LOG.splitlines() if "xrs_tail" not in line)
+    with pytest.raises(CharError, match="no crossing for xrs_tail"):
+        bench.crossings(log)
+
+
+@pytest.mark.parametrize("old, new", [("0.4282 0.3893", "0.42x2 0.3893"),
+                                      ("0.4282 0.3893", "0.4282"),
+                                      ("0.4282 0.3893", "nan 0.3893")])
+def test_garbled_crossing_line_fails(old, new):
+    with pytest.raises(CharError, match="garbled|not finite"):
+        bench.crossings(LOG.replace(old, new))
+
+
+def test_crossing_printed_twice_fails():
+    with pytest.raises(CharError, match="twice"):
+        bench.crossings(LOG + "crossing xps_tail 6.2e-09 0.4 0.39\n")
+
+
+def test_unknown_tail_fails():
+    with pytest.raises(CharError, match="unknown tail"):
+        bench.crossings(LOG + "crossing xq_tail 6.2e-09 0.4 0.39\n")
+
+
+# ------------------------------------------------------------------ probe netlist
+NETLIST = """* slice
+.subckt jetcml_slice A VBN VDD VSS
+X0 xclk_tail VBN VSS VSS sg13_lv_nmos w=1.5u l=0.3u
+X1 VSS VBN xclk_tail VSS sg13_lv_nmos w=1.5u l=0.3u
+X2 xrm_tail VBN VSS VSS sg13_lv_nmos w=1.5u l=0.3u
+X3 xrs_tail VBN VSS VSS sg13_lv_nmos w=1.5u l=0.3u
+X4 xpm_tail VBN VSS VSS sg13_lv_nmos w=1.5u l=0.3u
+X5 xps_tail VBN VSS VSS sg13_lv_nmos w=1.5u l=0.3u
+X6 A VBN VSS VSS sg13_lv_nmos w=1.5u l=0.3u
+.ends
+"""
+
+
+def test_probe_netlist_meters_every_tail():
+    text, counts = bench.probe_netlist(NETLIST)
+    assert counts == {"xclk_tail": 2, "xrm_tail": 1, "xrs_tail": 1, "xpm_tail": 1, "xps_tail": 1}
+    assert "X1 xclk_tail_source VBN xclk_tail VSS" in text
+    assert "X6 A VBN VSS VSS" in text
+    assert "vtail_xclk xclk_tail_source vss 0" in text
+    assert text.startswith(".subckt jetcml_slice_probe A VBN VDD VSS")
+
+
+def test_probe_netlist_without_a_tail_fails():
+    with pytest.raises(CharError, match="no tail device on xps_tail"):
+        bench.probe_netlist(NETLIST.replace("X5 xps_tail", "X5 other"))
