@@ -26,6 +26,7 @@ CHAR_SOURCES := $(wildcard jetcml/*.py jetcml/char/*.py benches/*.sp benches/*.i
 # the slice of the supply study, a block of the row cells
 SLICE    := jetcml_slice
 SLICE_VIEWS := build/gds/$(SLICE).gds build/lef/$(SLICE).lef build/tables/$(SLICE).csv
+SLICE_CHECK := build/tables/$(SLICE)_check.csv
 
 # other cells that a cell's benches instantiate, as its description file names them
 USES_cml_latch_r := cml_buf cml_latch_p
@@ -53,7 +54,7 @@ $(VENV)/ready: pyproject.toml
 # ------------------------------------------------------------------ top targets
 all: signoff $(DATASHEETS)
 
-test: all pytest $(CHECKS)
+test: all pytest $(CHECKS) $(SLICE_CHECK)
 
 pytest: $(NETLISTS) | $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
@@ -74,9 +75,9 @@ steps: $(TABLES) $(KIT_TABLES) | $(VENV)/ready
 candidates: | $(VENV)/ready
 	$(PYTHON) -m jetcml.char.candidates --out build/tables/tail_candidates.csv
 
-views: $(LEF) $(TABLES) $(KIT_TABLES) $(CHECKS) $(DATASHEETS) $(SLICE_VIEWS)
+views: $(LEF) $(TABLES) $(KIT_TABLES) $(CHECKS) $(DATASHEETS) $(SLICE_VIEWS) $(SLICE_CHECK)
 	cp $(LEF) build/lef/$(SLICE).lef lef/
-	cp $(TABLES) $(KIT_TABLES) $(CHECKS) build/tables/$(SLICE).csv tables/
+	cp $(TABLES) $(KIT_TABLES) $(CHECKS) build/tables/$(SLICE).csv $(SLICE_CHECK) tables/
 	cp $(DATASHEETS) build/datasheets/*.png doc/datasheets/
 
 clean:
@@ -133,6 +134,10 @@ build/tables/$(SLICE).csv: build/extracted/$(SLICE).spice build/extracted/cml_bu
 	@mkdir -p build/tables
 	@if [ -f tables/$(SLICE).csv ] && [ ! -f $@ ]; then cp tables/$(SLICE).csv $@; fi
 	$(PYTHON) -m jetcml.char $(SLICE) --corners $(CORNERS) --out $@
+
+# The least margin of the slice against its cell's own bench at the slice's current.
+$(SLICE_CHECK): build/tables/$(SLICE).csv $(NETLISTS) | $(VENV)/ready
+	$(PYTHON) -m jetcml.char.crosscheck $(SLICE) --table $< --corners $(CORNERS) --out $@
 
 build/lef/jetcml_site.lef: jetcml/lef.py | $(VENV)/ready
 	$(PYTHON) -m jetcml.lef site --out $@

@@ -100,3 +100,21 @@ def test_probe_netlist_meters_every_tail():
 def test_probe_netlist_without_a_tail_fails():
     with pytest.raises(CharError, match="no tail device on xps_tail"):
         bench.probe_netlist(NETLIST.replace("X5 xps_tail", "X5 other"))
+
+
+# ------------------------------------------------------------------ own bench of the cell
+def test_margin_bench_is_set_to_the_slice_current():
+    from jetcml.char import crosscheck as check
+
+    text = "islice_r vdd vbn_r 230u\n.param rep_current = 230u\n"
+    assert check.at_current(text, 187.0) == "islice_r vdd vbn_r 187u\n.param rep_current = 187u\n"
+    with pytest.raises(CharError, match="no 230u"):
+        check.at_current("islice vdd vbn 200u\n", 187.0)
+
+
+@pytest.mark.parametrize("own, passes", [(264.0, True), (2 * 265.0, False), (265.0 / 2, False)])
+def test_slice_margin_window_catches_a_factor_of_two(own, passes):
+    from jetcml.char import crosscheck as check
+
+    assert check.compare("tt", "tail_margin_mv", 264.6, own, check.SLICE_WINDOWS,
+                         signed=True).passed is passes

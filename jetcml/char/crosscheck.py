@@ -950,6 +950,64 @@ def tap_check(table, corner_names, netlist=None, limits=LIMITS, workroot=WORK):
     return [table, netlist], [found_row for rows_ in results for found_row in rows_]
 
 
+# ------------------------------------------------------------------ slice
+SLICE = "jetcml_slice"
+SLICE_WINDOWS = {
+    # The cell's own bench takes its margin at DC with the driver at balance,
+    # the slice at a crossing in a running divider.
+    "tail_margin_mv": (0.60, 1.60),
+}
+SLICE_CURRENT = "230u"     # the slice current of the cells' own margin benches
+# tail of the slice: its cell's margin bench, netlists, printed figure, table current, tails
+MARGIN_BENCHES = {
+    "xclk_tail": ("benches/buf.sp", ["cml_buf"], "tail_margin_mv", "buf_ua", 1),
+    "xrm_tail":  ("benches/latch_margin.sp", ["cml_latch_r", "cml_buf", "cml_latch_p"],
+                  "r_tail_margin_mv", "divider_r_ua", 2),
+    "xrs_tail":  ("benches/latch_margin.sp", ["cml_latch_r", "cml_buf", "cml_latch_p"],
+                  "r_tail_margin_mv", "divider_r_ua", 2),
+    "xpm_tail":  ("benches/latch_margin.sp", ["cml_latch_p", "cml_buf", "cml_latch_r"],
+                  "p_tail_margin_mv", "divider_p_ua", 2),
+    "xps_tail":  ("benches/latch_margin.sp", ["cml_latch_p", "cml_buf", "cml_latch_r"],
+                  "p_tail_margin_mv", "divider_p_ua", 2),
+}
+
+
+def at_current(text, current_ua):
+    """A margin bench with its slice current set to current_ua."""
+    if SLICE_CURRENT not in text:
+        raise CheckError(f"the margin bench sets no {SLICE_CURRENT} slice current")
+    return text.replace(SLICE_CURRENT, f"{current_ua:.6g}u")
+
+
+def slice_check(table, corner_names, limits=LIMITS, workroot=WORK):
+    """The least slice margin against its cell's own bench at the slice's current."""
+    from . import slice as bench
+
+    corners = select_corners(load_corners(limits), corner_names)
+    names = ["tail_margin_mv", "margin_tail", "buf_ua", "divider_r_ua", "divider_p_ua"]
+    rows = table_rows(table, names, corner_names)
+
+    def one(corner):
+        row = rows[corner.name]
+        if not matches_corner(row, corner):
+            raise CheckError(f"table row {corner.name} was made at another corner")
+        index = int(row["margin_tail"])
+        if index != row["margin_tail"] or not 0 <= index < len(bench.TAILS):
+            raise CheckError(f"{corner.name}: margin_tail {row['margin_tail']!r} names no tail")
+        tail = list(bench.TAILS)[index]
+        deck, cells_used, figure, current, tails = MARGIN_BENCHES[tail]
+        netlists = [Path(f"build/extracted/{name}.spice") for name in cells_used]
+        text = deck_text(corner, netlists[0], deck, others=netlists[1:])
+        log = run_deck(at_current(text, row[current] / tails), Path(workroot) / SLICE / corner.name)
+        own = parse_figures(log, [figure])[figure]
+        return compare(corner.name, "tail_margin_mv", row["tail_margin_mv"], own, SLICE_WINDOWS,
+                       signed=True)
+
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        results = list(pool.map(one, corners))
+    return [table], results
+
+
 # ------------------------------------------------------------------ report
 def kept_lines(path):
     """Fine-step lines of an earlier report, which a run without --fine-step keeps."""
@@ -1035,6 +1093,8 @@ def main(argv=None):
         elif args.cell == BIAS:
             sources, rows = bias_check(args.table, args.corners, args.netlist, args.limits,
                                        args.work)
+        elif args.cell == SLICE:
+            sources, rows = slice_check(args.table, args.corners, args.limits, args.work)
         elif args.cell == TAP:
             sources, rows = tap_check(args.table, args.corners, args.netlist, args.limits,
                                       args.work)
@@ -1042,7 +1102,7 @@ def main(argv=None):
             inputs, rows = crosscheck(args.cell, args.table, args.corners, args.netlist,
                                       args.limits, args.work, args.workers)
             sources = buffer_sources(inputs)
-        if args.fine_step and args.cell not in LATCHES and args.cell not in (BIAS, TAP):
+        if args.fine_step and args.cell not in LATCHES and args.cell not in (BIAS, TAP, SLICE):
             rows += fine_step(args.cell, args.table, args.corners, args.netlist, args.kit_table,
                               args.limits, args.work, args.workers)
         write_report(args.out, sources, rows, run, kept)
