@@ -38,6 +38,9 @@ def gate_devices(text, where, cell=None):
         if device.model not in MOS_MODELS or len(device.nodes) < 4 \
                 or not BIAS_GATE.match(device.nodes[1]):
             continue
+        # drain and source on one net: a decoupling capacitor, not a tail
+        if device.nodes[0].lower() == device.nodes[2].lower():
+            continue
         for key in ("w", "l"):
             if key not in device.params:
                 raise UnitError(f"{where}: {device.name} gives no {key}")

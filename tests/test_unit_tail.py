@@ -46,6 +46,22 @@ def test_cell_tail_just_off_the_unit_fails(tmp_path, size):
     assert any("XM3" in problem for problem in unit.check(root))
 
 
+def test_decoupling_capacitor_on_vbn_is_no_tail(tmp_path):
+    root = tree(tmp_path)
+    path = root / "cells/cml_buf/cml_buf.cdl"
+    path.write_text(path.read_text().replace(
+        ".ENDS cml_buf", "XMC VSS VBN VSS VSS sg13_lv_nmos w=3u l=2.8u ng=2\n.ENDS cml_buf"))
+    assert unit.check(root) == []
+
+
+def test_tail_with_its_drain_elsewhere_is_checked(tmp_path):
+    root = tree(tmp_path)
+    path = root / "cells/cml_buf/cml_buf.cdl"
+    path.write_text(path.read_text().replace(
+        ".ENDS cml_buf", "XMC Y VBN VSS VSS sg13_lv_nmos w=3u l=2.8u ng=2\n.ENDS cml_buf"))
+    assert any("XMC is 3/2.8 um" in problem for problem in unit.check(root))
+
+
 def test_old_unit_tail_fails(tmp_path):
     root = tree(tmp_path)
     edit(root / "cells/cml_buf/cml_buf.cdl", UNIT, "w=15u l=0.5u ng=10")
