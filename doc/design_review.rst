@@ -186,7 +186,8 @@ design.
      - Partly built. latch_tail_margin drives each latch from a
        cml_buf on 230 uA with the cml_buf swing of that corner, and its
        clock from a second one. It is met by cml_latch_r and missed by
-       cml_latch_p (section 6). The slice row is issue 11.
+       cml_latch_p (section 6). The slice row reads 51.7 mV at ss, set by
+       the slave of the p divider (section 8).
        ``jetcml:spec:latch_tail_margin``,
        ``jetcml:spec:slice_tail_margin``
    * - L3
@@ -627,4 +628,50 @@ capacitor from VBP to VDD, and the loop pulls it back within a few ns. The
 core then settles more slowly, because its positive feedback leaves it a time
 constant of some tens of ns, and the replica current follows VBN for that
 time. The start-up row at ss has 15% of margin and is the tightest bias row.
+
+
+8 Slice
+=======
+
+jetcml_slice places cml_tap, cml_bias, a cml_buf for the clock, the two
+cml_latch_r of divider r, the two cml_latch_p of divider p and cml_tap by
+abutment in one row. Its bench runs the extracted slice on a packaged VDD
+with the dividers clocked at 1 GHz through the slice's cml_buf. The table
+below gives its figures (tables/jetcml_slice.csv, run 9ebf282).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 20
+
+   * - Figure
+     - tt
+     - ss
+     - Limit
+   * - Divider r swing (mV)
+     - 15.33
+     - 422.9
+     - 220 to 450
+   * - Divider p swing (mV)
+     - 275.3
+     - 34.41
+     - 220 to 450
+   * - Least tail margin (mV)
+     - 264.6
+     - 51.74
+     - at least 100
+   * - VBN, VBP (V)
+     - 0.389, 0.359
+     - 0.406, 0.127
+     - none
+
+Each divider fails at one corner on the bias that cml_bias really gives. At
+tt the r divider does not divide on 170 uA, against the 200 uA of its own
+bench, where it divides up to 4.75 GHz. At ss the p divider does not divide on
+226 uA with VBP from the replica. The least margin at ss is that of the p
+slave, as latch_tail_margin already found for cml_latch_p. No attempt at the
+three slice rows has been made yet, so they stay pending with these values.
+The cross-check runs the p latch's own margin bench at the slice's tail
+current. At tt it agrees (262.1 mV against 264.6 mV), and at ss it reads
+89.6 mV against 51.7 mV, outside its window, because the p divider of the
+slice does not divide there. That miss is listed in signoff/pending.
 

@@ -217,7 +217,13 @@ def signoff_items(cell, data, path):
             items = [item for item in items
                      if item["name"] == cell or item["name"].startswith(cell + "/")]
         if not items:
-            raise DatasheetError(f"sign-off report {path} has no {check} item for {cell}")
+            # a check that had nothing of the cell to judge says so in a note
+            notes = [note for note in data["checks"][check].get("notes", [])
+                     if isinstance(note, str) and note.endswith(f": {cell}")]
+            if check == "logic" and notes:
+                items = [{"name": cell, "status": "not run", "text": notes[0]}]
+            else:
+                raise DatasheetError(f"sign-off report {path} has no {check} item for {cell}")
         for item in items:
             if not item.get("status"):
                 raise DatasheetError(f"item {item['name']} of {check} in {path} has no status")

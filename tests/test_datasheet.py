@@ -650,3 +650,21 @@ def test_signoff_bench_without_rows_fails(tmp_path):
     config.write_text('[[bench]]\nname = "tap"\ndeck = "benches/tap.sp"\n')
     with pytest.raises(DatasheetError, match="no spec row of bench tap"):
         datasheet.spec_rows(tap_entry(), limits, {"figures": {}}, "report.json", config)
+
+
+def test_cell_without_outputs_shows_the_logic_note():
+    data = {"checks": {check: {"items": [{"name": "cml_tap", "status": "pass", "text": ""}]}
+                       for check in datasheet.CELL_CHECKS + datasheet.LIBRARY_CHECKS}}
+    data["checks"]["logic"] = {"items": [], "notes": ["no output, so no logic to simulate: cml_tap"]}
+    rows = datasheet.signoff_items("cml_tap", data, "report.json")
+    logic = [row for row in rows if row["check"] == "logic"]
+    assert logic == [{"check": "logic", "name": "cml_tap", "status": "not run",
+                      "text": "no output, so no logic to simulate: cml_tap"}]
+
+
+def test_cell_missing_from_the_logic_check_fails():
+    data = {"checks": {check: {"items": [{"name": "cml_tap", "status": "pass", "text": ""}]}
+                       for check in datasheet.CELL_CHECKS + datasheet.LIBRARY_CHECKS}}
+    data["checks"]["logic"] = {"items": [], "notes": ["no output, so no logic to simulate: cml_buf"]}
+    with pytest.raises(DatasheetError, match="no logic item for cml_tap"):
+        datasheet.signoff_items("cml_tap", data, "report.json")

@@ -118,3 +118,27 @@ def test_slice_margin_window_catches_a_factor_of_two(own, passes):
 
     assert check.compare("tt", "tail_margin_mv", 264.6, own, check.SLICE_WINDOWS,
                          signed=True).passed is passes
+
+
+# ------------------------------------------------------------------ listed misses
+def test_pending_row_lists_a_check_miss(tmp_path):
+    from jetcml.char import crosscheck as check
+
+    pending = tmp_path / "pending"
+    pending.write_text("jetcml:routed  no block\nplan:check:jetcml_slice/ss/tail_margin_mv  the p divider stops\n")
+    row = check.compare("ss", "tail_margin_mv", 51.74, 89.56, check.SLICE_WINDOWS, signed=True)
+    assert not row.passed
+    assert check.miss_key("jetcml_slice", row) in check.listed_misses(pending)
+    other = check.compare("tt", "tail_margin_mv", 51.74, 89.56, check.SLICE_WINDOWS, signed=True)
+    assert check.miss_key("jetcml_slice", other) not in check.listed_misses(pending)
+
+
+def test_pending_row_without_reason_or_file_fails(tmp_path):
+    from jetcml.char import crosscheck as check
+
+    pending = tmp_path / "pending"
+    pending.write_text("plan:check:jetcml_slice/ss/tail_margin_mv\n")
+    with pytest.raises(CharError, match="gives no reason"):
+        check.listed_misses(pending)
+    with pytest.raises(CharError, match="missing"):
+        check.listed_misses(tmp_path / "none")

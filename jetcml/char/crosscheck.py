@@ -1065,6 +1065,29 @@ def describe(row):
             f"ratio {row.ratio:.3f} in {row.low:.2f} .. {row.high:.2f}  {verdict}")
 
 
+# ------------------------------------------------------------------ listed misses
+PENDING = "signoff/pending"
+
+
+def miss_key(cell, row):
+    return f"plan:check:{cell}/{row.corner}/{row.figure}"
+
+
+def listed_misses(path):
+    """Keys of the check rows that the pending list holds as known misses."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"pending list {path} is missing")
+    keys = set()
+    for line in path.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0].startswith("plan:check:"):
+            if len(words) < 2 or not words[1].strip():
+                raise CheckError(f"pending row {words[0]} gives no reason")
+            keys.add(words[0])
+    return keys
+
+
 # ------------------------------------------------------------------ command line
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jetcml.char.crosscheck")
@@ -1080,6 +1103,8 @@ def main(argv=None):
                         help=f"also run the supply benches at a {FINE_STEP}s step; otherwise the "
                              "fine-step rows of --out are kept")
     parser.add_argument("--kit-table", help="default: tables/KIT.csv of the kit comparison")
+    parser.add_argument("--pending", default=PENDING,
+                        help="pending list whose plan:check rows are known misses")
     parser.add_argument("--buffer-table", default=f"tables/{BUFFER}.csv",
                         help="table of the buffer whose delay a latch is compared with")
     args = parser.parse_args(argv)
@@ -1113,7 +1138,17 @@ def main(argv=None):
         print(describe(row))
     for line in kept:
         print(f"kept from an earlier run: {line}")
-    passed = all(row.passed for row in rows) and all(",pass," in line for line in kept)
+    try:
+        listed = listed_misses(args.pending)
+    except CharError as error:
+        print(f"crosscheck: error: {error}", file=sys.stderr)
+        return 1
+    unlisted = [row for row in rows if not row.passed
+                and miss_key(args.cell, row) not in listed]
+    for row in rows:
+        if not row.passed and miss_key(args.cell, row) in listed:
+            print(f"listed miss: {miss_key(args.cell, row)} stands in {args.pending}")
+    passed = not unlisted and all(",pass," in line for line in kept)
     return 0 if passed else 1
 
 

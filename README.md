@@ -19,6 +19,7 @@ template is described in `doc/template.rst`, and what is not built or not met ye
 | cml_latch_p | latch as cml_latch_r with PMOS loads on VBP (rival B) | 55 sites, 26.40 x 7.56 um |
 | cml_bias    | constant-gm bias with start-up and VBP replica, drives VBN and VBP | 307 sites, 147.36 x 7.56 um |
 | cml_tap     | row end with VBN and VBP decoupling                   | 16 sites, 7.68 x 7.56 um  |
+| jetcml_slice | block of one row: cml_tap, cml_bias, cml_buf, two cml_latch_r, two cml_latch_p, cml_tap | 300.48 x 7.56 um |
 
 ## 2. Tools
 
