@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -406,3 +407,22 @@ def read_table(path):
                 raise CharError(f"table {path} has a garbled value in {name}: {row[name]!r}") from None
         rows[row["corner"]] = row
     return columns, rows
+
+
+# ------------------------------------------------------------------ sign-off commands
+def signoff_command(prog, run):
+    """A bench command of signoff: run(header, netlist, folder) on its files, figures printed."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    try:
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise CharError(f"{', '.join(missing)} is not set")
+        found = run(Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+                    Path(os.environ["SIGNOFF_NETLIST"]).resolve(), os.environ["SIGNOFF_DIR"])
+    except CharError as error:
+        print(f"{prog}: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+

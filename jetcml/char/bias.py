@@ -3,12 +3,11 @@
 # ==============================================================================
 
 import math
-import os
 import sys
 from pathlib import Path
 
-from . import CharError, bench_deck, parse_figures, run_deck
-from .netlist import logical_lines
+from . import CharError, bench_deck, parse_figures, run_deck, signoff_command
+from .netlist import subckt
 from .supply import read_waveform
 
 # ------------------------------------------------------------------ bench
@@ -205,17 +204,7 @@ def _nets(words):
 
 def probe_netlist(text, cell="cml_bias"):
     """The extracted cell as PROBE, with the loop break port and the ammeters."""
-    lines = logical_lines(text)
-    start = next((index for index, line in enumerate(lines)
-                  if line.split()[0].lower() == ".subckt" and len(line.split()) > 1
-                  and line.split()[1].lower() == cell.lower()), None)
-    if start is None:
-        raise BiasError(f"netlist holds no subcircuit {cell}")
-    end = next((index for index in range(start + 1, len(lines))
-                if lines[index].split()[0].lower() == ".ends"), None)
-    if end is None:
-        raise BiasError(f"subcircuit {cell} has no .ends")
-    header = lines[start].split()
+    header, lines = subckt(text, cell, BiasError)
     ports = [word.upper() for word in header[2:]]
     if ports != ["VBN", "VBP", "VDD", "VSS"]:
         raise BiasError(f"subcircuit {cell} has the ports {' '.join(header[2:])}")
@@ -223,7 +212,7 @@ def probe_netlist(text, cell="cml_bias"):
     found = {"load": 0, "startup_p": 0, "startup_n": 0, "core": 0}
     core_names = []
     body = []
-    for line in lines[start + 1:end]:
+    for line in lines:
         words = line.split()
         nets = [word.lower() for word in _nets(words)]
         model = nets[-1] if words[0][0].lower() == "x" and len(nets) >= 5 else None
@@ -283,21 +272,12 @@ def run_loop(corner, netlist, workdir, root="."):
 
 
 # ------------------------------------------------------------------ sign-off command
-def main(argv=None):
-    """The bias bench of signoff: both decks on its header and netlist, every figure printed."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    try:
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise BiasError(f"{', '.join(missing)} is not set")
-        header = "".join(f".include {Path(os.environ[name]).resolve()}\n" for name in names[:2])
-        found = run_benches(header, os.environ["SIGNOFF_DIR"])
-    except CharError as error:
-        print(f"bias: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def main():
+    """The bias bench of signoff: both decks on its header and netlist."""
+    def run(header, netlist, folder):
+        return run_benches(f".include {header}\n.include {netlist}\n", folder)
+
+    return signoff_command("bias", run)
 
 
 if __name__ == "__main__":

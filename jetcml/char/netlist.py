@@ -86,3 +86,19 @@ def devices(text, where, cell=None):
                 params[key.lower()] = value
         found.append(Device(words[0], tuple(plain[:-1]), plain[-1].lower(), params))
     return found
+
+
+def subckt(text, cell, error=NetlistError):
+    """Header words and body lines of one subcircuit of a netlist."""
+    lines = logical_lines(text)
+    start = next((index for index, line in enumerate(lines)
+                  if line.split()[0].lower() == ".subckt" and len(line.split()) > 1
+                  and line.split()[1].lower() == cell.lower()), None)
+    if start is None:
+        raise error(f"netlist holds no subcircuit {cell}")
+    end = next((index for index in range(start + 1, len(lines))
+                if lines[index].split()[0].lower() == ".ends"), None)
+    if end is None:
+        raise error(f"subcircuit {cell} has no .ends")
+    return lines[start].split(), lines[start + 1:end]
+

@@ -3,13 +3,12 @@
 # ==============================================================================
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
-from . import CharError, bench_deck, parse_figures, run_deck
-from .netlist import logical_lines
+from . import CharError, bench_deck, parse_figures, run_deck, signoff_command
+from .netlist import subckt
 
 DECK    = "benches/slice.sp"
 CELL    = "jetcml_slice"
@@ -85,20 +84,10 @@ def vdss_deck(header, points, template=TEMPLATE):
 # ------------------------------------------------------------------ probe netlist
 def probe_netlist(text, cell=CELL):
     """The extracted slice as PROBE, with a 0 V source in the source of every tail."""
-    lines = logical_lines(text)
-    start = next((index for index, line in enumerate(lines)
-                  if line.split()[0].lower() == ".subckt" and len(line.split()) > 1
-                  and line.split()[1].lower() == cell.lower()), None)
-    if start is None:
-        raise SliceError(f"netlist holds no subcircuit {cell}")
-    end = next((index for index in range(start + 1, len(lines))
-                if lines[index].split()[0].lower() == ".ends"), None)
-    if end is None:
-        raise SliceError(f"subcircuit {cell} has no .ends")
-    header = lines[start].split()
+    header, lines = subckt(text, cell, SliceError)
     counts = {tail: 0 for tail in TAILS}
     body = []
-    for line in lines[start + 1:end]:
+    for line in lines:
         words = line.split()
         nets = [word.lower() for word in words[1:] if "=" not in word]
         if words[0][0].lower() == "x" and len(nets) >= 5 and nets[-1] == NMOS and nets[1] == "vbn":
@@ -150,21 +139,12 @@ def run_slice(header, netlist, workdir, loads=LOADS, root="."):
 
 
 # ------------------------------------------------------------------ sign-off command
-def main(argv=None):
-    """The slice bench of signoff: the deck on its header and netlist, every figure printed."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    try:
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise SliceError(f"{', '.join(missing)} is not set")
-        header = f".include {Path(os.environ['SIGNOFF_HEADER']).resolve()}\n"
-        found = run_slice(header, os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
-    except CharError as error:
-        print(f"slice: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def main():
+    """The slice bench of signoff: the deck on its header and netlist."""
+    def run(header, netlist, folder):
+        return run_slice(f".include {header}\n", netlist, folder)
+
+    return signoff_command("slice", run)
 
 
 if __name__ == "__main__":
