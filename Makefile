@@ -27,6 +27,11 @@ CHAR_SOURCES := $(wildcard jetcml/*.py jetcml/char/*.py benches/*.sp benches/*.i
 SLICE    := jetcml_slice
 SLICE_VIEWS := build/gds/$(SLICE).gds build/lef/$(SLICE).lef build/tables/$(SLICE).csv
 SLICE_CHECK := build/tables/$(SLICE)_check.csv
+SLICE_SHEET := build/datasheets/$(SLICE).rst
+SLICE_SHEET_INPUTS := tables/$(SLICE).csv cells/$(SLICE)/$(SLICE).toml cells/$(SLICE)/$(SLICE).cdl \
+  lef/$(SLICE).lef $(foreach cell,$(CELLS),lef/$(cell).lef cells/$(cell)/$(cell).cdl) template/jetcml.rb \
+  $(CONFIG) signoff/jetcml.limits.toml jetcml/datasheet.py jetcml/templates/slice.rst \
+  $(wildcard build/signoff/jetcml/report.json)
 
 # other cells that a cell's benches instantiate, as its description file names them
 USES_cml_latch_r := cml_buf cml_latch_p
@@ -52,7 +57,7 @@ $(VENV)/ready: pyproject.toml
 	touch $@
 
 # ------------------------------------------------------------------ top targets
-all: signoff $(DATASHEETS)
+all: signoff $(DATASHEETS) $(SLICE_SHEET)
 
 test: all pytest $(CHECKS) $(SLICE_CHECK)
 
@@ -75,10 +80,10 @@ steps: $(TABLES) $(KIT_TABLES) | $(VENV)/ready
 candidates: | $(VENV)/ready
 	$(PYTHON) -m jetcml.char.candidates --out build/tables/tail_candidates.csv
 
-views: $(LEF) $(TABLES) $(KIT_TABLES) $(CHECKS) $(DATASHEETS) $(SLICE_VIEWS) $(SLICE_CHECK)
+views: $(LEF) $(TABLES) $(KIT_TABLES) $(CHECKS) $(DATASHEETS) $(SLICE_VIEWS) $(SLICE_CHECK) $(SLICE_SHEET)
 	cp $(LEF) build/lef/$(SLICE).lef lef/
 	cp $(TABLES) $(KIT_TABLES) $(CHECKS) build/tables/$(SLICE).csv $(SLICE_CHECK) tables/
-	cp $(DATASHEETS) build/datasheets/*.png doc/datasheets/
+	cp $(DATASHEETS) $(SLICE_SHEET) build/datasheets/*.png doc/datasheets/
 
 clean:
 	rm -rf build
@@ -138,6 +143,13 @@ build/tables/$(SLICE).csv: build/extracted/$(SLICE).spice build/extracted/cml_bu
 # The least margin of the slice against its cell's own bench at the slice's current.
 $(SLICE_CHECK): build/tables/$(SLICE).csv $(NETLISTS) | $(VENV)/ready
 	$(PYTHON) -m jetcml.char.crosscheck $(SLICE) --table $< --corners $(CORNERS) --out $@
+
+# The page takes the committed table and the last sign-off report, so that it
+# never starts a characterisation run. Under views it shows a new slice table
+# only at the next run, because the table is copied in after the page is made.
+$(SLICE_SHEET): $(SLICE_SHEET_INPUTS) | $(VENV)/ready
+	@mkdir -p build/datasheets
+	$(PYTHON) -m jetcml.datasheet $(SLICE) --table tables/$(SLICE).csv --out $@
 
 build/lef/jetcml_site.lef: jetcml/lef.py | $(VENV)/ready
 	$(PYTHON) -m jetcml.lef site --out $@

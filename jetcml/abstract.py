@@ -31,6 +31,13 @@ def lef_size(path, cell):
     return float(match.group(1)), float(match.group(2))
 
 
+def lef_class(path, cell):
+    match = re.search(r"^\s*CLASS\s+(\S+)", lef_macro(path, cell), re.MULTILINE)
+    if not match:
+        raise AbstractError(f"abstract {path} gives no CLASS for {cell}")
+    return match.group(1).upper()
+
+
 def lef_pins(path, cell):
     pins = {}
     blocks = re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", lef_macro(path, cell),

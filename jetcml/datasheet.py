@@ -13,17 +13,20 @@ from pathlib import Path
 from string import Template
 
 from jetcml import cells, char
-from jetcml.abstract import lef_pins, lef_size
+from jetcml.abstract import lef_class, lef_pins, lef_size
 from jetcml.char import CharError
 from jetcml.char.netlist import devices, spice_number
 
-TEMPLATE    = Path(__file__).parent / "templates" / "datasheet.rst"
-LIMITS      = "signoff/jetcml.limits.toml"
-CONFIG      = "signoff/jetcml.toml"
-REPORT      = "build/signoff/jetcml/report.json"
-OUT_DIR     = "doc/datasheets"
-WORK_DIR    = "build/transfer"
-SITE_UM     = 0.48
+TEMPLATE       = Path(__file__).parent / "templates" / "datasheet.rst"
+BLOCK_TEMPLATE = Path(__file__).parent / "templates" / "slice.rst"
+ROW_TEMPLATE   = "template/jetcml.rb"
+LIMITS         = "signoff/jetcml.limits.toml"
+CONFIG         = "signoff/jetcml.toml"
+REPORT         = "build/signoff/jetcml/report.json"
+OUT_DIR        = "doc/datasheets"
+WORK_DIR       = "build/transfer"
+SITE_UM        = 0.48
+HALF_DBU_UM    = 0.0005
 
 # ------------------------------------------------------------------ plot
 # The sweep is set by the dc line of the transfer bench. The description
@@ -31,6 +34,22 @@ SITE_UM     = 0.48
 # instead of plotting wrong.
 PLOT_INCHES = (6.4, 4.0)
 PLOT_DPI    = 100
+
+# ------------------------------------------------------------------ floor plan
+# The axes sit at a fixed place in the figure, so that the caption can state
+# how far the y axis is stretched.
+FLOOR_INCHES    = (10.0, 2.6)
+FLOOR_AXES      = (0.08, 0.2, 0.9, 0.72)
+FLOOR_MARGIN_UM = 0.6
+FLOOR_DPI       = 120
+NARROW_INCHES   = 0.6
+RAIL_COLOURS    = {"VSS": "0.35", "VDD": "tab:red", "VBN": "tab:blue", "VBP": "tab:green"}
+
+# nets across the row, with the row template's constants of their y and width;
+# VSS lies on both edges of the row
+STRAPS = (("VBN", "VBN_Y", "STRAP_WIDTH"),
+          ("VDD", "VDD_Y", "RAIL_WIDTH"),
+          ("VBP", "VBP_Y", "STRAP_WIDTH"))
 
 # ------------------------------------------------------------------ table columns
 CORNER_COLUMNS = {
@@ -52,6 +71,23 @@ DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 
 class DatasheetError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Placement:
+    instance: str
+    cell: str
+    x: float
+    width: float
+
+
+@dataclass(frozen=True)
+class FloorPlan:
+    cell: str
+    width: float
+    height: float
+    placements: tuple
+    rails: tuple
 
 
 @dataclass(frozen=True)
@@ -164,6 +200,162 @@ def ports(entry, cdl_path, lef_path):
         rows.append({"name": name, "direction": direction.lower(), "use": use.lower(),
                      "about": entry.pins[name]})
     return rows
+
+
+# ------------------------------------------------------------------ floor plan
+def abstract_size(path, cell):
+    try:
+        return lef_size(path, cell)
+    except CharError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def instances(path, cell):
+    """Name, cell and nodes of every instance of the subcircuit, in schematic order."""
+    _, body = subckt_body(path, cell)
+    rows = []
+    for line in body:
+        words = line.split()
+        if not words or words[0][0].upper() != "X":
+            continue
+        rest = [word for word in words[1:] if "=" not in word and word != "/"]
+        if len(rest) < 2:
+            raise DatasheetError(f"instance {words[0]} in {path} names no cell")
+        rows.append((words[0], rest[-1], rest[:-1]))
+    if not rows:
+        raise DatasheetError(f"schematic {path} places no cell in {cell}")
+    return rows
+
+
+def row_constants(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"row template {path} is missing")
+    text = path.read_text()
+    values = {}
+    for name in names:
+        match = re.search(rf"^\s*{name}\s*=\s*([0-9.]+)\s*(#.*)?$", text, re.MULTILINE)
+        if not match:
+            raise DatasheetError(f"row template {path} gives no {name}")
+        values[name] = float(match.group(1))
+    return values
+
+
+def floorplan(cell, root="."):
+    """Cells of a block abutted from x = 0 in schematic order, at the widths of their LEFs."""
+    root = Path(root)
+    cdl_path = root / "cells" / cell / f"{cell}.cdl"
+    lef_path = root / "lef" / f"{cell}.lef"
+    width, height = abstract_size(lef_path, cell)
+
+    placements = []
+    x = 0.0
+    for instance, child, _ in instances(cdl_path, cell):
+        child_width, child_height = abstract_size(root / "lef" / f"{child}.lef", child)
+        if not math.isclose(child_height, height, abs_tol=HALF_DBU_UM):
+            raise DatasheetError(f"{child} is {child_height:g} um high, but the row of {cell} "
+                                 f"is {height:g} um")
+        placements.append(Placement(instance, child, round(x, 3), child_width))
+        x += child_width
+    if not math.isclose(x, width, abs_tol=HALF_DBU_UM):
+        raise DatasheetError(f"the cells of {cell} add up to {x:g} um, but {lef_path} "
+                             f"is {width:g} um wide")
+
+    names = {"RAIL_WIDTH"} | {name for _, *pair in STRAPS for name in pair}
+    constants = row_constants(root / ROW_TEMPLATE, sorted(names))
+    rails = [("VSS", 0.0, constants["RAIL_WIDTH"])]
+    rails += [(net, constants[y], constants[thickness]) for net, y, thickness in STRAPS]
+    rails.append(("VSS", height, constants["RAIL_WIDTH"]))
+    return FloorPlan(cell, width, height, tuple(placements), tuple(rails))
+
+
+def pin_groups(cell, cdl_path, root, port_rows):
+    """Pins of the block by the one instance they reach, and the pins that several share."""
+    directions = {row["name"]: row["direction"] for row in port_rows}
+    placed = instances(cdl_path, cell)
+    reach = {name: [instance for instance, _, nodes in placed if name in nodes]
+             for name in directions}
+    loose = [name for name, found in reach.items() if not found]
+    if loose:
+        raise DatasheetError(f"pin {', '.join(loose)} of {cell} reaches no instance")
+
+    groups = []
+    for instance, child, nodes in placed:
+        own = [(node, position) for position, node in enumerate(nodes)
+               if reach.get(node) == [instance]]
+        if not own:
+            continue
+        odd = [node for node, _ in own if directions[node] not in ("input", "output")]
+        if odd:
+            raise DatasheetError(f"pin {', '.join(odd)} of {cell} is neither input nor output")
+        child_ports = [name for name, _ in
+                       schematic_ports(Path(root) / "cells" / child / f"{child}.cdl", child)]
+        if len(child_ports) != len(nodes):
+            raise DatasheetError(f"instance {instance} in {cdl_path} has {len(nodes)} nodes, "
+                                 f"but {child} has {len(child_ports)} ports")
+        own.sort(key=lambda pair: directions[pair[0]] != "input")
+        groups.append({"instance": instance, "cell": child,
+                       "inputs": [node for node, _ in own if directions[node] == "input"],
+                       "outputs": [node for node, _ in own if directions[node] == "output"],
+                       "cell_pins": [child_ports[position] for _, position in own]})
+    shared = [name for name in directions if len(reach[name]) > 1]
+    return groups, shared
+
+
+def floorplan_stretch(plan):
+    _, _, across, up = FLOOR_AXES
+    x_scale = FLOOR_INCHES[0] * across / plan.width
+    y_scale = FLOOR_INCHES[1] * up / (plan.height + 2 * FLOOR_MARGIN_UM)
+    return y_scale / x_scale
+
+
+def plot_floorplan(plan, image):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    from matplotlib.patches import Rectangle
+
+    image = Path(image)
+    image.parent.mkdir(parents=True, exist_ok=True)
+    figure = pyplot.figure(figsize=FLOOR_INCHES)
+    axes = figure.add_axes(FLOOR_AXES)
+    kinds = list(dict.fromkeys(placement.cell for placement in plan.placements))
+    fills = {kind: pyplot.cm.Pastel1(index % 9) for index, kind in enumerate(kinds)}
+
+    # cells
+    for placement in plan.placements:
+        axes.add_patch(Rectangle((placement.x, 0), placement.width, plan.height,
+                                 facecolor=fills[placement.cell], edgecolor="black",
+                                 linewidth=0.8, zorder=1))
+
+    # rails and straps
+    for net, y, thickness in plan.rails:
+        axes.add_patch(Rectangle((0, y - thickness / 2), plan.width, thickness,
+                                 facecolor=RAIL_COLOURS.get(net, "0.5"), edgecolor="none",
+                                 zorder=2))
+
+    # labels, in the free bands between the rails
+    levels = sorted(y for _, y, _ in plan.rails)
+    bands = sorted(zip(levels, levels[1:]), key=lambda pair: pair[1] - pair[0])[-2:]
+    lower, upper = sorted((low + high) / 2 for low, high in bands)
+    inches_per_um = FLOOR_INCHES[0] * FLOOR_AXES[2] / plan.width
+    for placement in plan.placements:
+        middle = placement.x + placement.width / 2
+        angle = 90 if placement.width * inches_per_um < NARROW_INCHES else 0
+        axes.text(middle, upper, placement.instance, ha="center", va="center", rotation=angle,
+                  fontsize=8, fontweight="bold", zorder=3)
+        axes.text(middle, lower, placement.cell, ha="center", va="center", rotation=angle,
+                  fontsize=7.5, zorder=3)
+
+    axes.set_xlim(0, plan.width)
+    axes.set_ylim(-FLOOR_MARGIN_UM, plan.height + FLOOR_MARGIN_UM)
+    axes.set_yticks([y for _, y, _ in plan.rails],
+                    [f"{net} {y:g}" for net, y, _ in plan.rails], fontsize=8)
+    axes.tick_params(axis="x", labelsize=8)
+    axes.set_xlabel("x (um)", fontsize=9)
+    axes.set_ylabel("y (um)", fontsize=9)
+    figure.savefig(image, dpi=FLOOR_DPI, metadata={"Software": None})
+    pyplot.close(figure)
 
 
 # ------------------------------------------------------------------ characterisation
@@ -396,16 +588,48 @@ def devices_table(devices):
     return list_table(header, body, [10, 30, 20, 12, 12, 12])
 
 
-def layout_table(cell, size, area, lef_path, run):
-    width, height = size
+def site_count(cell, width):
     sites = width / SITE_UM
     if not math.isclose(sites, round(sites), abs_tol=1e-6):
         raise DatasheetError(f"width {width:g} um of {cell} is not a whole number of sites")
+    return round(sites)
+
+
+def cells_table(plan):
+    body = [[f"``{placement.instance}``", escape(placement.cell), f"{placement.x:g}",
+             f"{placement.width:g}", str(site_count(placement.cell, placement.width))]
+            for placement in plan.placements]
+    header = ["Instance", "Cell", "x (um)", "Width (um)", "Sites"]
+    return list_table(header, body, [16, 24, 20, 20, 20])
+
+
+def groups_table(groups):
+    names = lambda pins: " ".join(f"``{pin}``" for pin in pins)
+    body = [[f"``{group['instance']}``", escape(group["cell"]), names(group["inputs"]),
+             names(group["outputs"]), ", ".join(escape(pin) for pin in group["cell_pins"])]
+            for group in groups]
+    header = ["Instance", "Cell", "Inputs", "Outputs", "Cell pins"]
+    return list_table(header, body, [10, 14, 32, 18, 26])
+
+
+def floorplan_caption(plan):
+    nets = list(dict.fromkeys(net for net, _, _ in plan.rails))
+    nets = ", ".join(nets[:-1]) + f" and {nets[-1]}" if len(nets) > 1 else nets[0]
+    text = (f"Floor plan of {plan.cell}, {plan.width:g} by {plan.height:g} um. Each cell is "
+            f"drawn at the width of its own LEF, and {nets} run across the row at the "
+            f"heights of the row template. The y axis is stretched "
+            f"{floorplan_stretch(plan):.0f} times against x.")
+    return textwrap.fill(text, 78, initial_indent="   ", subsequent_indent="   ",
+                         break_on_hyphens=False, break_long_words=False)
+
+
+def layout_table(cell, size, area, lef_path, run):
+    width, height = size
     lef = f"``{lef_path}``"
     body = [
         ["Width", f"{width:g} um", lef],
         ["Height", f"{height:g} um", lef],
-        ["Sites", f"{round(sites)} of {SITE_UM:g} um", lef],
+        ["Sites", f"{site_count(cell, width)} of {SITE_UM:g} um", lef],
         ["Area", f"{area:g} um²", f"LVS of signoff run {escape(run)}"],
     ]
     return list_table(["Quantity", "Value", "Source"], body, [20, 30, 50])
@@ -548,8 +772,12 @@ def number_sections(text):
 
 
 def render(cell, transfer, root=".", table_path=None, report_path=REPORT, limits=LIMITS,
-           run=None, kit_table=None, config=CONFIG):
-    """Page text of one cell. transfer(cell) draws the curve and returns its Transfer."""
+           run=None, kit_table=None, config=CONFIG, image_dir=None):
+    """Page text of one cell. transfer(cell) draws the curve and returns its Transfer.
+
+    A macro of LEF CLASS BLOCK gets the page of a row of cells instead, with its
+    floor plan drawn into image_dir when that is given.
+    """
     root = Path(root)
     entry = cell_entry(cell, root)
     cdl_path = f"cells/{cell}/{cell}.cdl"
@@ -567,26 +795,53 @@ def render(cell, transfer, root=".", table_path=None, report_path=REPORT, limits
     columns, rows, source = table([figure.name for figure in entry.figures], root / table_path)
     area = data["figures"][f"{cell}.area_um2"]
     try:
+        block = lef_class(root / lef_path, cell) == "BLOCK"
         size = lef_size(root / lef_path, cell)
         port_rows = ports(entry, root / cdl_path, root / lef_path)
     except CharError as error:
         raise DatasheetError(str(error)) from None
+
+    # tables of both pages
     tables = {
-        "ports":      ports_table(port_rows),
-        "devices":    devices_table(schematic_devices(root / cdl_path, cell)),
-        "layout":     layout_table(cell, size, area, lef_path, run),
-        "corners":    corners_table(columns, rows),
-        "benches":    bench_sections(entry.benches, rows),
-        "comparison": comparison_section(entry, area, run, rows, root, kit_table),
-        "spec":       spec_table(spec_rows(entry, root / limits, data, report_path, root / config)),
-        "signoff":    signoff_table(signoff_items(cell, data, report_path)),
+        "corners": corners_table(columns, rows),
+        "benches": bench_sections(entry.benches, rows),
+        "spec":    spec_table(spec_rows(entry, root / limits, data, report_path, root / config)),
+        "signoff": signoff_table(signoff_items(cell, data, report_path)),
     }
 
-    # the curve is drawn last, once every other input has been read
-    curve = transfer(cell) if entry.transfer_bench else None
+    # block or cell
+    if block:
+        plan = floorplan(cell, root)
+        groups, shared = pin_groups(cell, root / cdl_path, root, port_rows)
+        image = f"{cell}_floorplan.png"
+        tables.update(
+            cells=cells_table(plan),
+            groups=groups_table(groups),
+            shared=ports_table([row for row in port_rows if row["name"] in shared]),
+            image=image,
+            caption=floorplan_caption(plan),
+            sites=site_count(cell, size[0]),
+            site=f"{SITE_UM:g}",
+            width=f"{size[0]:g}",
+            height=f"{size[1]:g}",
+        )
+        if image_dir is not None:
+            plot_floorplan(plan, Path(image_dir) / image)
+        template_path = BLOCK_TEMPLATE
+    else:
+        tables.update(
+            ports=ports_table(port_rows),
+            devices=devices_table(schematic_devices(root / cdl_path, cell)),
+            layout=layout_table(cell, size, area, lef_path, run),
+            comparison=comparison_section(entry, area, run, rows, root, kit_table),
+        )
+        # the curve is drawn last, once every other input has been read
+        curve = transfer(cell) if entry.transfer_bench else None
+        tables["transfer"] = transfer_section(entry, curve)
+        template_path = TEMPLATE
 
     # the template opens with its own banner, which the page leaves out
-    template = TEMPLATE.read_text().split("\n\n", 1)[1]
+    template = template_path.read_text().split("\n\n", 1)[1]
     title = f"{cell}, {entry.summary}"
     page = Template(template).substitute(
         tables,
@@ -603,7 +858,6 @@ def render(cell, transfer, root=".", table_path=None, report_path=REPORT, limits
         config=config,
         bench=entry.signoff_bench,
         run=escape(run),
-        transfer=transfer_section(entry, curve),
     )
     return number_sections(page).rstrip("\n") + "\n"
 
@@ -617,7 +871,7 @@ def main(argv=None):
     parser.add_argument("--report", default=REPORT)
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--netlist", help="default: build/extracted/CELL.spice")
-    parser.add_argument("--out", help="page, with the plot beside it; default: "
+    parser.add_argument("--out", help="page, with its figure beside it; default: "
                                       f"{OUT_DIR}/CELL.rst")
     parser.add_argument("--work", default=WORK_DIR)
     args = parser.parse_args(argv)
@@ -630,7 +884,7 @@ def main(argv=None):
 
     try:
         page = render(args.cell, transfer, table_path=args.table, report_path=args.report,
-                      limits=args.limits, kit_table=args.kit_table)
+                      limits=args.limits, kit_table=args.kit_table, image_dir=out.parent)
     except DatasheetError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1
