@@ -140,9 +140,11 @@ build/tables/$(SLICE).csv: build/extracted/$(SLICE).spice build/extracted/cml_bu
 	@if [ -f tables/$(SLICE).csv ] && [ ! -f $@ ]; then cp tables/$(SLICE).csv $@; fi
 	$(PYTHON) -m jetcml.char $(SLICE) --corners $(CORNERS) --out $@
 
-# The least margin of the slice against its cell's own bench at the slice's current.
-$(SLICE_CHECK): build/tables/$(SLICE).csv $(NETLISTS) | $(VENV)/ready
-	$(PYTHON) -m jetcml.char.crosscheck $(SLICE) --table $< --corners $(CORNERS) --out $@
+# The least margin of the slice against its cell's own bench at the slice's current,
+# and its currents and bias voltages against unit tails and the table of cml_bias.
+$(SLICE_CHECK): build/tables/$(SLICE).csv build/tables/cml_bias.csv $(NETLISTS) | $(VENV)/ready
+	$(PYTHON) -m jetcml.char.crosscheck $(SLICE) --table $< --corners $(CORNERS) --out $@ \
+	  --bias-table build/tables/cml_bias.csv
 
 # The page takes the committed table and the last sign-off report, so that it
 # never starts a characterisation run. Under views it shows a new slice table

@@ -40,7 +40,8 @@ xload_p ps_q    ps_q_n  zp      zp_n    vbn     vbp     vload   0       cml_buf
 .control
 set noaskquit
 
-* currents and bias voltages at the operating point, clock at its common mode
+* currents, bias voltages and tail drains at the operating point, clock at its
+* common mode
 op
 let total = -i(vsrc) * 1e6
 let clk_tail = i(v.xslice.vtail_xclk) * 1e6
@@ -56,6 +57,10 @@ set divider_p_ua = "$&p_tail"
 set bias_ua = "$&bias"
 set vbn_v = "$&bias_n"
 set vbp_v = "$&bias_p"
+foreach tail xclk_tail xrm_tail xrs_tail xpm_tail xps_tail
+  let drain = v(xslice.$tail)
+  echo "vds_$tail = $&drain"
+end
 
 * swings of both slaves and the tails at a crossing of each cell's own input,
 * the first after six clock periods

@@ -22,6 +22,11 @@ divider_r_ua = 381.9
 divider_p_ua = 374.1
 vbn_v = 0.3894
 vbp_v = 0.3587
+vds_xclk_tail = 0.4412
+vds_xrm_tail = 0.4203
+vds_xrs_tail = 0.4198
+vds_xpm_tail = 0.3987
+vds_xps_tail = 0.3991
 """
 VDSS = {"xclk_tail": 0.136, "xrm_tail": 0.136, "xrs_tail": 0.136, "xpm_tail": 0.136,
         "xps_tail": 0.136}
@@ -118,6 +123,64 @@ def test_slice_margin_window_catches_a_factor_of_two(own, passes):
 
     assert check.compare("tt", "tail_margin_mv", 264.6, own, check.SLICE_WINDOWS,
                          signed=True).passed is passes
+
+
+# ------------------------------------------------------------------ slice currents
+SLICE_ROW = {"buf_ua": 189.0, "divider_r_ua": 381.9, "divider_p_ua": 374.1, "bias_ua": 464.4,
+             "vbn_v": 0.3894, "vbp_v": 0.3587}
+BIAS_ROW = {"supply_ua": 464.5, "vbn_v": 0.3894, "vbp_v": 0.3591}
+UNIT_UA = {"xclk_tail": 188.8, "xrm_tail": 191.2, "xrs_tail": 190.6, "xpm_tail": 187.3,
+           "xps_tail": 186.9}
+
+
+def current_rows(row=SLICE_ROW, bias=BIAS_ROW, unit=UNIT_UA):
+    from jetcml.char import crosscheck as check
+
+    return {found.figure: found for found in check.slice_current_rows("tt", row, bias, unit)}
+
+
+def test_slice_currents_agree_with_unit_tails_and_the_bias_table():
+    found = current_rows()
+    assert set(found) == {"buf_ua", "divider_r_ua", "divider_p_ua", "bias_ua", "vbn_v", "vbp_v"}
+    assert all(row.passed for row in found.values())
+    assert found["divider_r_ua"].estimate == pytest.approx(381.8)
+
+
+@pytest.mark.parametrize("figure", ["buf_ua", "divider_r_ua", "divider_p_ua", "bias_ua", "vbn_v",
+                                    "vbp_v"])
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_slice_current_window_catches_a_factor_of_two(figure, factor):
+    row = dict(SLICE_ROW, **{figure: SLICE_ROW[figure] * factor})
+    assert not current_rows(row=row)[figure].passed
+
+
+def test_one_tail_in_place_of_two_fails():
+    row = dict(SLICE_ROW, divider_p_ua=SLICE_ROW["divider_p_ua"] / 2)
+    assert not current_rows(row=row)["divider_p_ua"].passed
+
+
+def test_slice_current_just_past_its_window_fails():
+    from jetcml.char import crosscheck as check
+
+    low, high = check.SLICE_WINDOWS["buf_ua"]
+    assert not current_rows(row=dict(SLICE_ROW, buf_ua=188.8 / (low - 0.001)))["buf_ua"].passed
+    assert not current_rows(row=dict(SLICE_ROW, buf_ua=188.8 / (high + 0.001)))["buf_ua"].passed
+
+
+def test_slice_current_without_a_unit_tail_fails():
+    unit = {tail: value for tail, value in UNIT_UA.items() if tail != "xrs_tail"}
+    with pytest.raises(CharError, match="no unit current for xrs_tail"):
+        current_rows(unit=unit)
+
+
+def test_slice_figure_missing_from_the_bias_table_fails():
+    with pytest.raises(CharError, match="holds no vbp_v"):
+        current_rows(bias={"supply_ua": 464.5, "vbn_v": 0.3894})
+
+
+def test_slice_current_of_nan_fails():
+    with pytest.raises(CharError, match="not a positive number"):
+        current_rows(row=dict(SLICE_ROW, bias_ua=float("nan")))
 
 
 # ------------------------------------------------------------------ listed misses

@@ -21,7 +21,7 @@ TEMPLATE = "template/jetcml.rb"
 TAILS = {"xclk_tail": "cml_buf", "xrm_tail": "r master", "xrs_tail": "r slave",
          "xpm_tail": "p master", "xps_tail": "p slave"}
 PRINTED = ["swing_r_mv", "swing_p_mv", "supply_ua", "bias_ua", "buf_ua", "divider_r_ua",
-           "divider_p_ua", "vbn_v", "vbp_v"]
+           "divider_p_ua", "vbn_v", "vbp_v"] + [f"vds_{tail}" for tail in TAILS]
 CROSSING = re.compile(r"^\s*crossing\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
