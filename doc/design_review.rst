@@ -100,9 +100,9 @@ across the whole design. Its nine findings are listed below.
        and the slice row slice.tail_margin_mv at ss.
      - Partly built. Both latches sit on the 51/0.3 um unit tail.
        latch_tail_margin reads 105.2 mV for cml_latch_r (12 um track and
-       16 um clock pairs) and 70.8 mV for cml_latch_p at ss (run 690d033).
-       The row is out of reach for cml_latch_p with a divider that divides
-       (section 6). ``jetcml:spec:latch_tail_margin``,
+       16 um clock pairs) and 110.3 mV for cml_latch_p (12 um track and
+       16 um clock pairs) at ss (run a819fa9), so the row is met. The
+       slice row reads 94.84 mV at ss (section 8).
        ``jetcml:spec:slice_tail_margin``
    * - R6
      - Stock ORFS on jetcml_site rows inserts sg13g2_buf_1 at the ports
@@ -185,10 +185,9 @@ design.
        cml_bias.
      - Partly built. latch_tail_margin drives each latch from a
        cml_buf on 230 uA with the cml_buf swing of that corner, and its
-       clock from a second one. It is met by cml_latch_r and missed by
-       cml_latch_p (section 6). The slice row reads 51.7 mV at ss, set by
-       the slave of the p divider (section 8).
-       ``jetcml:spec:latch_tail_margin``,
+       clock from a second one. Both latches meet it at ss (run a819fa9).
+       The slice row reads 94.84 mV at ss, set by the slave of the r
+       divider, after four attempts (section 8).
        ``jetcml:spec:slice_tail_margin``
    * - L3
      - Liberty delay thresholds at 87.5% of VDD sit at mid-swing only at tt.
@@ -538,7 +537,9 @@ each output of cml_latch_r). A fmax of 1.0 GHz means that no step of the
 search divided. Three of the p latches rest at their symmetric point at ss,
 while cml_latch_r with the same pairs divides. The cause in the PMOS loads
 was not probed further. A clock-to-Q of n/a was not measured. The rows that stay
-unmet are listed in signoff/pending with these records.
+unmet are listed in signoff/pending with these records. The latches were
+widened again for the slice, as section 8 describes, and the first row of
+each latch above is no longer the cell as built.
 
 
 7 Bias
@@ -637,7 +638,7 @@ jetcml_slice places cml_tap, cml_bias, a cml_buf for the clock, the two
 cml_latch_r of divider r, the two cml_latch_p of divider p and cml_tap by
 abutment in one row. Its bench runs the extracted slice on a packaged VDD
 with the dividers clocked at 1 GHz through the slice's cml_buf. The table
-below gives its figures (tables/jetcml_slice.csv, run 9ebf282).
+below gives its figures (tables/jetcml_slice.csv, run a819fa9).
 
 .. list-table::
    :header-rows: 1
@@ -648,30 +649,106 @@ below gives its figures (tables/jetcml_slice.csv, run 9ebf282).
      - ss
      - Limit
    * - Divider r swing (mV)
-     - 15.33
-     - 422.9
+     - 322.4
+     - 409.7
      - 220 to 450
    * - Divider p swing (mV)
-     - 275.3
-     - 34.41
+     - 291.0
+     - 269.4
      - 220 to 450
    * - Least tail margin (mV)
-     - 264.6
-     - 51.74
+     - 298.0
+     - 94.84
      - at least 100
+   * - Cell of the least margin
+     - r slave
+     - r slave
+     - none
    * - VBN, VBP (V)
      - 0.389, 0.359
      - 0.406, 0.127
      - none
 
-Each divider fails at one corner on the bias that cml_bias really gives. At
-tt the r divider does not divide on 170 uA, against the 200 uA of its own
-bench, where it divides up to 4.75 GHz. At ss the p divider does not divide on
-226 uA with VBP from the replica. The least margin at ss is that of the p
-slave, as latch_tail_margin already found for cml_latch_p. No attempt at the
-three slice rows has been made yet, so they stay pending with these values.
-The cross-check runs the p latch's own margin bench at the slice's tail
-current. At tt it agrees (262.1 mV against 264.6 mV), and at ss it reads
-89.6 mV against 51.7 mV, outside its window, because the p divider of the
-slice does not divide there. That miss is listed in signoff/pending.
+The first slice, with the latches of section 6, divided with neither divider
+at one corner each: the r divider rested at 15.33 mV at tt and the p divider
+at 34.41 mV at ss (run 9ebf282). Both latches then held their state through a
+hold phase only barely. The clock of the slice comes from one cml_buf that
+drives the clock pairs of four latches, so its edges take about 250 ps from
+10 to 90%, against the 10 ps ramps of the latch benches. While the clock
+crosses, the track pair still conducts and the master's new value works
+against the value that the slave must hold. With a regeneration loop gain
+near one, that is enough to bring the divider to its symmetric point. A
+schematic probe confirmed it. The latch bench with its ideal clock filtered
+to a 100 ps time constant left cml_latch_r at its symmetric point at tt on
+190 uA, and with a 12 um regeneration pair it divided again.
 
+The attempts below were made on extracted layouts of the latch generator,
+each with the slice bench at tt and ss and with the latch benches at ss
+(fmax by the 8-step bisection). Sizes are the track, regeneration and clock
+pairs of each latch in um and fingers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 22 10 10 10 10 10
+
+   * - Attempt
+     - cml_latch_r
+     - cml_latch_p
+     - r swing tt (mV)
+     - p swing ss (mV)
+     - Least margin ss (mV)
+     - r fmax ss (GHz)
+     - p fmax ss (GHz)
+   * - 1
+     - 12/8, 8/6, 16/12
+     - 10/8, 10/8, 8/6
+     - 15.33
+     - 34.41
+     - 51.74 (p slave)
+     - 4.027
+     - 1.484
+   * - 2
+     - 12/8, 10/8, 16/12
+     - 10/8, 12/8, 8/6
+     - 333.6
+     - 242.8
+     - 55.80 (p slave)
+     - 3.785
+     - 1.969
+   * - 3
+     - 12/8, 10/8, 12/8
+     - 10/8, 12/8, 16/12
+     - 326.2
+     - 281.4
+     - 80.75 (r slave)
+     - 3.785
+     - 2.695
+   * - 4 (as built)
+     - 12/8, 10/8, 16/12
+     - 12/8, 12/8, 16/12
+     - 322.4
+     - 269.4
+     - 94.84 (r slave)
+     - 3.785
+     - 2.453
+
+Attempt 4 is built. Both dividers divide in the slice at every corner, and
+the wider regeneration and clock pairs also meet two rows that section 6
+left out of reach: the swing of the p divider at ss (284.3 mV against
+250 mV) and the tail margin of cml_latch_p at ss (110.3 mV against 100 mV).
+The cost is the maximum toggle rate of the r divider at ss, which falls from
+4.027 to 3.785 GHz, below the 4 GHz of div_r_fmax. Attempts 2 to 4 all give
+3.785 GHz there, and attempt 1, the only one that meets div_r_fmax, leaves
+the r divider of the slice at its symmetric point. A divider that fails at
+1 GHz on the clock that the slice gives it is a functional fault, while a
+toggle rate 5% short is a missed figure, so div_r_fmax is now listed as
+pending with these records. The least slice margin stays 5 mV short of
+100 mV at ss after four attempts. It is set by the r slave, whose tail sits
+at 260.5 mV at the operating point, and stays pending, measured, as the
+jetcml architecture, section 3.1, requires.
+
+The cross-checks compare the least slice margin with the same cell's own
+margin bench driven at the slice's tail current, the slice's buffer and
+divider currents with unit tail devices at the slice's VBN and tail drain
+voltages, and its cml_bias current, VBN and VBP with the table of cml_bias
+(tables/jetcml_slice_check.csv).
