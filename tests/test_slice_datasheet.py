@@ -25,11 +25,11 @@ ROW = [
     ("XTAPL", "cml_tap",     0.0,    7.68),
     ("XBIAS", "cml_bias",    7.68,   147.36),
     ("XCLK",  "cml_buf",     155.04, 24.48),
-    ("XRM",   "cml_latch_r", 179.52, 30.24),
-    ("XRS",   "cml_latch_r", 209.76, 30.24),
-    ("XPM",   "cml_latch_p", 240.0,  26.4),
-    ("XPS",   "cml_latch_p", 266.4,  26.4),
-    ("XTAPR", "cml_tap",     292.8,  7.68),
+    ("XRM",   "cml_latch_r", 179.52, 32.64),
+    ("XRS",   "cml_latch_r", 212.16, 32.64),
+    ("XPM",   "cml_latch_p", 244.8,  32.64),
+    ("XPS",   "cml_latch_p", 277.44, 32.64),
+    ("XTAPR", "cml_tap",     310.08, 7.68),
 ]
 RAILS = [("VSS", 0.0, 0.44), ("VBN", 0.84, 0.30), ("VDD", 3.78, 0.44), ("VBP", 6.72, 0.30),
          ("VSS", 7.56, 0.44)]
@@ -89,7 +89,7 @@ def test_floorplan_follows_the_schematic_order(tree):
     plan = datasheet.floorplan(SLICE, tree)
     found = [(place.instance, place.cell, place.x, place.width) for place in plan.placements]
     assert found == ROW
-    assert (plan.width, plan.height) == (300.48, 7.56)
+    assert (plan.width, plan.height) == (317.76, 7.56)
     assert plan.rails == tuple(RAILS)
 
 
@@ -102,7 +102,7 @@ def test_floorplan_takes_a_new_order_from_the_schematic(tree):
     plan = datasheet.floorplan(SLICE, tree)
     assert [place.instance for place in plan.placements] == [
         "XTAPL", "XBIAS", "XRM", "XRS", "XPM", "XPS", "XCLK", "XTAPR"]
-    assert [place.x for place in plan.placements][2:7] == [155.04, 185.28, 215.52, 241.92, 268.32]
+    assert [place.x for place in plan.placements][2:7] == [155.04, 187.68, 220.32, 252.96, 285.6]
 
 
 def test_rails_follow_the_row_template(tree):
@@ -124,14 +124,14 @@ def test_missing_cell_abstract_fails(tree):
 
 
 def test_cell_abstract_without_size_fails(tree):
-    edit(tree / "lef" / "cml_latch_p.lef", "  SIZE 26.4 BY 7.56 ;\n", "")
+    edit(tree / "lef" / "cml_latch_p.lef", "  SIZE 32.64 BY 7.56 ;\n", "")
     with pytest.raises(DatasheetError, match="no SIZE for cml_latch_p"):
         datasheet.floorplan(SLICE, tree)
 
 
 @pytest.mark.parametrize("cell, old, new, total", [
-    (SLICE, "SIZE 300.48 BY", "SIZE 300.96 BY", "300.48"),
-    ("cml_tap", "SIZE 7.68 BY", "SIZE 8.16 BY", "301.44"),
+    (SLICE, "SIZE 317.76 BY", "SIZE 318.24 BY", "317.76"),
+    ("cml_tap", "SIZE 7.68 BY", "SIZE 8.16 BY", "318.72"),
 ])
 def test_widths_that_miss_the_slice_width_fail(tree, cell, old, new, total):
     edit(tree / "lef" / f"{cell}.lef", old, new)
@@ -166,12 +166,12 @@ def test_block_page_has_its_own_sections(tree):
 def test_block_page_shows_the_floorplan(tree):
     text = section(render(tree), "2 Floor plan")
     assert ".. figure:: jetcml_slice_floorplan.png" in text
-    assert "stretched 7 times" in text
+    assert "stretched 8 times" in text
     rows = table_rows(text)
     assert rows[0] == ["Instance", "Cell", "x (um)", "Width (um)", "Sites"]
     assert [row[:2] for row in rows[1:]] == [[f"``{name}``", cell] for name, cell, _, _ in ROW]
     assert rows[3][2:] == ["155.04", "24.48", "51"]
-    assert "holds 626 sites of 0.48 um" in text
+    assert "holds 662 sites of 0.48 um" in text
 
 
 def test_block_page_groups_the_pins(tree):
