@@ -669,27 +669,31 @@ below gives its figures (tables/jetcml_slice.csv, run a819fa9).
      - 0.406, 0.127
      - none
 
-The first slice, with the latches of section 6, divided with neither divider
-at one corner each: the r divider rested at 15.33 mV at tt and the p divider
-at 34.41 mV at ss (run 9ebf282). Both latches then held their state through a
+In the first slice, with the latches of section 6, each divider failed at
+one corner: the r divider rested at 15.33 mV at tt and the p divider at
+34.41 mV at ss (run 9ebf282). Both latches then held their state through a
 hold phase only barely. The clock of the slice comes from one cml_buf that
-drives the clock pairs of four latches, so its edges take about 250 ps from
-10 to 90%, against the 10 ps ramps of the latch benches. While the clock
+drives the clock pairs of four latches, so its edges took about 250 ps from
+10 to 90% in a probe run of that slice at tt, against the 10 ps ramps of the
+latch benches. While the clock
 crosses, the track pair still conducts and the master's new value works
 against the value that the slave must hold. With a regeneration loop gain
 near one, that is enough to bring the divider to its symmetric point. A
-schematic probe confirmed it. The latch bench with its ideal clock filtered
+schematic probe, run outside the committed benches, confirmed it. The latch
+bench with its ideal clock filtered
 to a 100 ps time constant left cml_latch_r at its symmetric point at tt on
 190 uA, and with a 12 um regeneration pair it divided again.
 
 The attempts below were made on extracted layouts of the latch generator,
 each with the slice bench at tt and ss and with the latch benches at ss
 (fmax by the 8-step bisection). Sizes are the track, regeneration and clock
-pairs of each latch in um and fingers.
+pairs of each latch in um and fingers. Attempts 2 and 3 were run on the
+commit in the Run column with the sizes changed in the working tree, hence
+the trailing +. The latch figures of attempt 1 are those of run 690d033.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 22 22 10 10 10 10 10
+   :widths: 6 20 20 9 9 10 9 9 8
 
    * - Attempt
      - cml_latch_r
@@ -699,6 +703,7 @@ pairs of each latch in um and fingers.
      - Least margin ss (mV)
      - r fmax ss (GHz)
      - p fmax ss (GHz)
+     - Run
    * - 1
      - 12/8, 8/6, 16/12
      - 10/8, 10/8, 8/6
@@ -707,6 +712,7 @@ pairs of each latch in um and fingers.
      - 51.74 (p slave)
      - 4.027
      - 1.484
+     - 9ebf282
    * - 2
      - 12/8, 10/8, 16/12
      - 10/8, 12/8, 8/6
@@ -715,6 +721,7 @@ pairs of each latch in um and fingers.
      - 55.80 (p slave)
      - 3.785
      - 1.969
+     - 081d7fc+
    * - 3
      - 12/8, 10/8, 12/8
      - 10/8, 12/8, 16/12
@@ -723,6 +730,7 @@ pairs of each latch in um and fingers.
      - 80.75 (r slave)
      - 3.785
      - 2.695
+     - acf9135+
    * - 4 (as built)
      - 12/8, 10/8, 16/12
      - 12/8, 12/8, 16/12
@@ -731,6 +739,7 @@ pairs of each latch in um and fingers.
      - 94.84 (r slave)
      - 3.785
      - 2.453
+     - a819fa9
 
 Attempt 4 is built. Both dividers divide in the slice at every corner, and
 the wider regeneration and clock pairs also meet two rows that section 6
@@ -744,11 +753,13 @@ the r divider of the slice at its symmetric point. A divider that fails at
 toggle rate 5% short is a missed figure, so div_r_fmax is now listed as
 pending with these records. The least slice margin stays 5 mV short of
 100 mV at ss after four attempts. It is set by the r slave, whose tail sits
-at 260.5 mV at the operating point, and stays pending, measured, as the
+at 260.5 mV at the operating point (run a819fa9), and stays pending, measured, as the
 jetcml architecture, section 3.1, requires.
 
 The cross-checks compare the least slice margin with the same cell's own
 margin bench driven at the slice's tail current, the slice's buffer and
 divider currents with unit tail devices at the slice's VBN and tail drain
 voltages, and its cml_bias current, VBN and VBP with the table of cml_bias
-(tables/jetcml_slice_check.csv).
+(tables/jetcml_slice_check.csv, run 8ac5643). Every comparison passes at tt
+and ss. The margin ratios are 0.973 and 1.243, and the currents and bias
+voltages agree within 0.3%.
