@@ -2,7 +2,7 @@
 # Makefile    build, characterise and sign off the jetcml library
 # ==============================================================================
 
-CELLS    := cml_buf cml_latch_r cml_latch_p cml_bias cml_tap
+CELLS    := cml_buf cml_latch_r cml_latch_p cml_bias cml_tap cml2cmos
 CORNERS  := tt ss
 ALL_CORNERS := tt ss ff sf fs
 BASE_PYTHON ?= python3
@@ -19,7 +19,9 @@ GDS        := $(CELLS:%=build/gds/%.gds)
 LEF        := $(CELLS:%=build/lef/%.lef) build/lef/jetcml_site.lef
 NETLISTS   := $(CELLS:%=build/extracted/%.spice)
 TABLES     := $(CELLS:%=build/tables/%.csv)
-CHECKS     := $(CELLS:%=build/tables/%_check.csv)
+# cml2cmos has no check table of its own: every figure of its bench is a c2c
+# row that signoff simulates again, and its Liberty has the check of its library.
+CHECKS     := $(filter-out build/tables/cml2cmos_check.csv,$(CELLS:%=build/tables/%_check.csv))
 DATASHEETS := $(CELLS:%=build/datasheets/%.rst)
 CHAR_SOURCES := $(wildcard jetcml/*.py jetcml/char/*.py benches/*.sp benches/*.inc)
 
@@ -36,6 +38,15 @@ SLICE_SHEET_INPUTS := tables/$(SLICE).csv cells/$(SLICE)/$(SLICE).toml cells/$(S
 # other cells that a cell's benches instantiate, as its description file names them
 USES_cml_latch_r := cml_buf cml_latch_p
 USES_cml_latch_p := cml_buf cml_latch_r
+USES_cml2cmos    := cml_buf
+
+# Liberty libraries, one file a corner, and the cells whose description names each
+LIBRARIES          := jetcml cml2cmos
+LIB_CELLS_jetcml   := cml_buf
+LIB_CELLS_cml2cmos := cml2cmos
+LIBS       := $(foreach lib,$(LIBRARIES),$(CORNERS:%=build/lib/$(lib)_%.lib))
+VERILOG    := $(foreach lib,$(LIBRARIES),$(LIB_CELLS_$(lib):%=build/verilog/%.v))
+LIB_CHECKS := $(LIBRARIES:%=build/tables/%_liberty_check.csv)
 
 # kit circuits that a cell is compared with, made from the cell's description
 KIT_cml_buf := kit_buf_1_pair
@@ -59,12 +70,12 @@ $(VENV)/ready: pyproject.toml
 # ------------------------------------------------------------------ top targets
 all: signoff $(DATASHEETS) $(SLICE_SHEET)
 
-test: all pytest $(CHECKS) $(SLICE_CHECK)
+test: all pytest $(CHECKS) $(SLICE_CHECK) $(LIB_CHECKS)
 
 pytest: $(NETLISTS) | $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(GDS) $(LEF) $(TABLES) $(SLICE_VIEWS)
+signoff: $(GDS) $(LEF) $(TABLES) $(SLICE_VIEWS) $(LIBS) $(VERILOG)
 	$(SIGNOFF) run $(CONFIG)
 
 corners: $(NETLISTS) | $(VENV)/ready
@@ -80,9 +91,13 @@ steps: $(TABLES) $(KIT_TABLES) | $(VENV)/ready
 candidates: | $(VENV)/ready
 	$(PYTHON) -m jetcml.char.candidates --out build/tables/tail_candidates.csv
 
-views: $(LEF) $(TABLES) $(KIT_TABLES) $(CHECKS) $(DATASHEETS) $(SLICE_VIEWS) $(SLICE_CHECK) $(SLICE_SHEET)
+views: $(LEF) $(TABLES) $(KIT_TABLES) $(CHECKS) $(DATASHEETS) $(SLICE_VIEWS) $(SLICE_CHECK) $(SLICE_SHEET) \
+  $(LIBS) $(VERILOG) $(LIB_CHECKS)
+	@mkdir -p lib verilog
 	cp $(LEF) build/lef/$(SLICE).lef lef/
-	cp $(TABLES) $(KIT_TABLES) $(CHECKS) build/tables/$(SLICE).csv $(SLICE_CHECK) tables/
+	cp $(TABLES) $(KIT_TABLES) $(CHECKS) build/tables/$(SLICE).csv $(SLICE_CHECK) $(LIB_CHECKS) tables/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
 	cp $(DATASHEETS) $(SLICE_SHEET) build/datasheets/*.png doc/datasheets/
 
 clean:
@@ -115,7 +130,7 @@ build/tables/$(1)_check.csv: build/tables/$(1).csv $(if $(USES_$(1)),build/table
 
 build/datasheets/$(1).rst: build/tables/$(1).csv $(if $(KIT_$(1)),build/tables/$(KIT_$(1)).csv) signoff | $(VENV)/ready
 	@mkdir -p build/datasheets
-	$(PYTHON) -m jetcml.datasheet $(1) --table $$< --out $$@ \
+	$(PYTHON) -m jetcml.datasheet $(1) --table $$< --out $$@ --lib-dir build/lib \
 	  $(if $(KIT_$(1)),--kit-table build/tables/$(KIT_$(1)).csv)
 
 $(if $(KIT_$(1)),build/tables/$(KIT_$(1)).csv): cells/$(1)/$(1).toml $(CHAR_SOURCES) | $(VENV)/ready
@@ -124,6 +139,29 @@ $(if $(KIT_$(1)),build/tables/$(KIT_$(1)).csv): cells/$(1)/$(1).toml $(CHAR_SOUR
 endef
 
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
+
+# ------------------------------------------------------------------ liberty
+# One ngspice session for each input pair of a cell at a corner writes the
+# tables of every corner's file at once.
+define library_rules
+$(CORNERS:%=build/lib/$(1)_%.lib) &: $(foreach cell,$(LIB_CELLS_$(1)),build/extracted/$(cell).spice \
+  build/lef/$(cell).lef cells/$(cell)/$(cell).toml) $(CHAR_SOURCES) | $(VENV)/ready
+	@mkdir -p build/lib
+	$(PYTHON) -m jetcml.char.libchar $(1) --corners $(CORNERS) --out build/lib
+
+build/tables/$(1)_liberty_check.csv: $(CORNERS:%=build/lib/$(1)_%.lib) | $(VENV)/ready
+	$(PYTHON) -m jetcml.char.libcheck $(1) --corners $(CORNERS) --lib-dir build/lib --out $$@
+
+$(foreach cell,$(LIB_CELLS_$(1)),$(eval $(call verilog_rule,$(cell),$(1))))
+endef
+
+define verilog_rule
+build/verilog/$(1).v: cells/$(1)/$(1).v $(CORNERS:%=build/lib/$(2)_%.lib) | $(VENV)/ready
+	$(PYTHON) -m jetcml.char.specify $(1) --model cells/$(1)/$(1).v \
+	  --libs $(CORNERS:%=build/lib/$(2)_%.lib) --typical $(2)_tt --out $$@
+endef
+
+$(foreach lib,$(LIBRARIES),$(eval $(call library_rules,$(lib))))
 
 # ------------------------------------------------------------------ slice
 build/gds/$(SLICE).gds: cells/$(SLICE)/$(SLICE).rb $(GDS) $(wildcard template/*.rb)
@@ -149,7 +187,7 @@ $(SLICE_CHECK): build/tables/$(SLICE).csv build/tables/cml_bias.csv $(NETLISTS) 
 # The page takes the committed table and the last sign-off report, so that it
 # never starts a characterisation run. Under views it shows a new slice table
 # only at the next run, because the table is copied in after the page is made.
-$(SLICE_SHEET): $(SLICE_SHEET_INPUTS) | $(VENV)/ready
+$(SLICE_SHEET): $(SLICE_SHEET_INPUTS) signoff | $(VENV)/ready
 	@mkdir -p build/datasheets
 	$(PYTHON) -m jetcml.datasheet $(SLICE) --table tables/$(SLICE).csv --out $@
 

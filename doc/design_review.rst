@@ -127,7 +127,9 @@ across the whole design. Its nine findings are listed below.
        thresholds (section 5).
      - One cml2cmos arc checked by hand against an ngspice waveform, with
        the output read at 0.6 V.
-     - Not built. ``jetcml:liberty``, ``jetcml:arcs``
+     - Built. lib/cml2cmos_CORNER.lib uses 50% and 20/80% thresholds, and
+       jetcml/char/libcheck.py reads both edges of the A to Y arc off an
+       ngspice waveform at tt and ss (section 9).
    * - R9
      - Two cells placed 0.96 um apart leave 0.48 um between their NWell
        bands, below NW.b (0.62 um).
@@ -198,7 +200,10 @@ design.
        comment (section 5).
      - One ss arc of cml_buf compared with the differential crossing in
        ngspice, with the difference recorded in the table of cml_buf.
-     - Not built. ``jetcml:liberty``, ``jetcml:arcs``
+     - Built. Each Liberty file states the offset of every output from its
+       measured mid-swing, and tables/jetcml_liberty_check.csv holds the
+       difference of the ss arc of cml_buf from the differential crossing
+       (section 9).
 
 
 3 Probe of the S(f) method
@@ -763,3 +768,123 @@ voltages, and its cml_bias current, VBN and VBP with the table of cml_bias
 (tables/jetcml_slice_check.csv, run 8ac5643). Every comparison passes at tt
 and ss. The margin ratios are 0.973 and 1.243, and the currents and bias
 voltages agree within 0.3%.
+
+
+9 Converter and Liberty
+=======================
+
+cml2cmos converts a CML pair into a CMOS signal for the kit's gates. Its
+delay row (c2c_delay, at most 80 ps from the differential input crossing to
+Y at half of VDD, with a cml_buf driver and one sg13g2_inv_1 load) decided
+the circuit. Schematic probes, run outside the committed benches, compared
+the topologies below at ss with the driver and load of the c2c bench. Each
+figure is the mean of both edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 16 38
+
+   * - Topology
+     - Delay ss (ps)
+     - What limits it
+   * - Mirror amplifier, two inverters, one unit tail
+     - 150 to 220
+     - The mirror output slews through its whole swing into the first
+       inverter, which then switches slowly.
+   * - The same with a feedback resistor across the first inverter
+     - 140 to 700
+     - The tail falls into triode and the resistor limits the swing.
+   * - NMOS pair with cross-coupled PMOS loads
+     - never switches
+     - The loads cannot carry the tail current, so both outputs sit low.
+   * - Resistive first stage into a PMOS stage with an NMOS mirror
+     - 260 to 1400
+     - The high input common mode leaves the pair in triode.
+   * - Mirror amplifier into one inverter, two unit tails
+     - 77
+     - Headroom: pair and mirror set the current, not the tails.
+   * - Mirror amplifier into one inverter, three unit tails
+     - 72
+     - As above, with more current on the pull-down.
+
+The input common mode of a CML signal (VDD - 0.15 V) leaves the tail node of
+an NMOS pair near 0.1 V at ss, so the tails run in triode and the current is
+set by the pair and the mirror. A single inverter after the mirror, with the
+mirror's output device half as wide again as its diode, balances the two
+edges, and the output of the mirror then swings from about 0.1 V to VDD.
+Adding tail devices still buys pull-down current. The attempts below were
+made on extracted layouts (run 1eed5d1 with the cell in the working tree,
+hence the trailing +).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 12 12 12 12 12
+
+   * - Attempt
+     - Devices
+     - Delay tt (ps)
+     - Delay ss (ps)
+     - Duty ss (%)
+     - fmax ss (GHz)
+     - Run
+   * - 1
+     - pair 3 um, mirror 3 / 4.5 um, inverter 1 / 2 um, two unit tails,
+       99 sites
+     - 61.31
+     - 81.83
+     - 50.53
+     - 4.875
+     - 1eed5d1+
+   * - 2 (as built)
+     - the same with three unit tails, 149 sites
+     - 56.97
+     - 78.72
+     - 51.34
+     - 4.633
+     - 1eed5d1+
+
+Attempt 2 meets all three c2c rows, the delay by 1.6% at ss. The third tail
+costs 24 um of width and raises the supply current from 327 to 449 uA at tt.
+Extraction adds 3 to 6 ps to the schematic delay, most of it on the nodes OUT
+and MIRROR (2.2 and 2.4 fF of wiring).
+
+The Liberty views are written by jetcml/char/libchar.py from the extracted
+netlists, one ngspice session for each input pair of a cell at a corner over
+the 5 x 5 grid of input transition and load. The inputs are driven between
+VDD - 0.3 V and VDD, the pin and its complement mirrored, and both outputs of
+a pair carry the load of the grid point. The second estimates of
+jetcml/char/libcheck.py are listed below (tables/jetcml_liberty_check.csv and
+tables/cml2cmos_liberty_check.csv).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Figure
+     - Second estimate
+     - Window
+   * - Input capacitance
+     - W L Cox of the input device plus its gate-drain overlap (lov of the
+       kit) times the drain's swing over the input swing
+     - 0.8 to 1.7
+   * - Mean delay of a CML arc
+     - differential input crossing to differential output crossing in a
+       fresh ngspice run at the middle grid point
+     - 0.85 to 1.15
+   * - Offset of each edge of a CML arc at ss
+     - threshold less the voltage at which the outputs cross, over the
+       edge's slope, signed
+     - 0.6 to 1.6
+   * - Delay of each edge of cml2cmos
+     - crossings read off the waveform at mid-swing and at half of VDD
+     - 0.95 to 1.05
+   * - Supply energy of cml2cmos from the least to the largest load
+     - the added load times VDD squared
+     - 0.85 to 1.2
+
+The internal energy of a CML output is negative, because the supply current
+of a CML cell barely moves while the energy that charges the load (C VDD^2)
+is taken off each rising output, as Liberty expects. Each output of a pair
+carries the whole internal energy of its input's edge, which is how the
+sign-off compares it, so a power tool that adds both pins of a pair counts
+that energy twice. The files say so in their notes.

@@ -63,6 +63,7 @@ class Cell:
     transfer_title: str | None = None
     transfer_axes: tuple = ()
     transfer_sweep: tuple = ()
+    kit_netlists: tuple = ()
 
     @property
     def figures(self):
@@ -134,6 +135,14 @@ def read_uses(data, cell, where):
     return tuple(names)
 
 
+def read_kit_netlists(data, where):
+    """Kit netlists whose cells the cell's benches instantiate, such as a load gate."""
+    paths = field(data, "kit_netlists", where, list, default=[])
+    if not all(isinstance(path, str) and path.strip() for path in paths):
+        raise CellFileError(f"{where}: kit_netlists is garbled")
+    return tuple(paths)
+
+
 def read_sweep(table, where):
     """From, to and step of a transfer sweep, which must hold a whole number of steps."""
     sweep = field(table, "sweep", where, list)
@@ -190,4 +199,5 @@ def load(cell, root="."):
         transfer_axes=(field(transfer, "input", place), field(transfer, "output", place))
         if transfer else (),
         transfer_sweep=read_sweep(transfer, place) if transfer else (),
+        kit_netlists=read_kit_netlists(data, where),
     )

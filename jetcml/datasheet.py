@@ -14,7 +14,7 @@ from string import Template
 
 from jetcml import cells, char
 from jetcml.abstract import lef_class, lef_pins, lef_size
-from jetcml.char import CharError
+from jetcml.char import CharError, liberty, libchar
 from jetcml.char.netlist import devices, spice_number
 
 TEMPLATE       = Path(__file__).parent / "templates" / "datasheet.rst"
@@ -68,6 +68,12 @@ LIBRARY_CHECKS = ("abutment",)
 # ------------------------------------------------------------------ schematic
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 
+# ------------------------------------------------------------------ liberty
+# libchar writes these corners unless told otherwise, and the page needs the
+# file of each one
+LIB_DIR         = "lib"
+LIBERTY_CORNERS = ("tt", "ss")
+
 
 class DatasheetError(Exception):
     pass
@@ -88,6 +94,15 @@ class FloorPlan:
     height: float
     placements: tuple
     rails: tuple
+
+
+@dataclass(frozen=True)
+class LibertyCorner:
+    corner: str
+    path: str
+    library: liberty.Library
+    cell: liberty.LibCell
+    run: str
 
 
 @dataclass(frozen=True)
@@ -464,6 +479,80 @@ def spec_rows(entry, limits_path, data, report_path, config_path=None):
     return rows
 
 
+# ------------------------------------------------------------------ liberty
+def liberty_spec(cell, root):
+    """The [liberty] table of the cell's description file, or None when it has none."""
+    path = Path(root) / "cells" / cell / f"{cell}.toml"
+    if "liberty" not in char.read_toml(path, "description file", DatasheetError):
+        return None
+    try:
+        return libchar.load_spec(cell, root)
+    except CharError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def liberty_corner(spec, corner, lib_dir):
+    name = f"{spec.library}_{corner}"
+    path = Path(lib_dir) / f"{name}.lib"
+    if not path.is_file():
+        raise DatasheetError(f"Liberty file {path} of {spec.cell} at corner {corner} is missing")
+    try:
+        library = liberty.read_file(path)
+        first = liberty.read_first_line(path.read_text())
+    except CharError as error:
+        raise DatasheetError(str(error)) from None
+
+    run = re.search(r"\bat run ([^\s,]+)", first)
+    if not run:
+        raise DatasheetError(f"Liberty file {path} does not name the run that wrote it")
+    if library.name != name:
+        raise DatasheetError(f"Liberty file {path} holds the library {library.name}, not {name}")
+    found = [item for item in library.cells if item.name == spec.cell]
+    if not found:
+        raise DatasheetError(f"Liberty file {path} has no cell {spec.cell}")
+    return LibertyCorner(corner, f"lib/{name}.lib", library, found[0], run.group(1))
+
+
+def liberty_corners(spec, lib_dir):
+    corners = [liberty_corner(spec, corner, lib_dir) for corner in LIBERTY_CORNERS]
+    for item in corners[1:]:
+        if liberty_thresholds(item) != liberty_thresholds(corners[0]):
+            raise DatasheetError(f"the thresholds of {corners[0].path} and {item.path} differ")
+    return corners
+
+
+def liberty_thresholds(item):
+    library = item.library
+    return (library.input_threshold, library.output_threshold, library.slew_lower,
+            library.slew_upper)
+
+
+def liberty_arc(item, spec, output):
+    pins = {pin.name: pin for pin in item.cell.pins}
+    arcs = [arc for arc in getattr(pins.get(output.name), "arcs", ())
+            if arc.related_pin == output.related]
+    if not arcs:
+        raise DatasheetError(f"Liberty file {item.path} has no arc of {spec.cell} from "
+                             f"{output.related} to {output.name}")
+    return arcs[0]
+
+
+def arc_points(arc):
+    """Middle input transition and first, middle and last load of the delay tables (ns, pF)."""
+    transitions, loads = arc.cell_rise.index_1, arc.cell_rise.index_2
+    return transitions[len(transitions) // 2], (loads[0], loads[len(loads) // 2], loads[-1])
+
+
+def arc_figures(arc, transition, load):
+    """Delays, slews (ps) and internal energy of a rise and a fall (fJ) at one point."""
+    try:
+        value = lambda table: liberty.table_value(table, transition, load) * 1000
+        return (value(arc.cell_rise), value(arc.cell_fall), value(arc.rise_transition),
+                value(arc.fall_transition), value(arc.rise_power) + value(arc.fall_power))
+    except CharError as error:
+        raise DatasheetError(str(error)) from None
+
+
 # ------------------------------------------------------------------ transfer curve
 def transfer_points(cell, workdir, limits=LIMITS, netlist=None, corner="tt"):
     """Differential DC sweep of the extracted cell, as (input, output) pairs in volts."""
@@ -728,6 +817,93 @@ def comparison_section(entry, area, run, rows, root, kit_table):
             f"{comparison_rows(entry, area, run, rows, kit_rows, kit_table)}\n\n\n")
 
 
+def liberty_notes_table(spec, corners):
+    cell = re.compile(rf"(?<!\w){re.escape(spec.cell)}(?!\w)")
+    body = [[escape(item.corner), escape(note)] for item in corners
+            for note in item.library.notes if cell.search(note)]
+    return list_table(["Corner", "Note"], body, [10, 90]) if body else ""
+
+
+def liberty_pins_table(corners):
+    first = corners[0].cell
+    inputs = [pin.name for pin in first.pins if pin.direction == "input"]
+    states = [entry.when for entry in first.leakage]
+    header = (["Corner"] + [f"Capacitance of {escape(name)} (fF)" for name in inputs]
+              + [f"Leakage, {escape(when)} (uW)" for when in states]
+              + ["Leakage, mean (uW)", "Run"])
+    body = []
+    for item in corners:
+        pins = {pin.name: pin.capacitance for pin in item.cell.pins if pin.direction == "input"}
+        leakage = {entry.when: entry.value for entry in item.cell.leakage}
+        if set(pins) != set(inputs) or set(leakage) != set(states):
+            raise DatasheetError(f"the input pins or leakage states of {first.name} in "
+                                 f"{corners[0].path} and {item.path} differ")
+        # pF and nW in the file
+        body.append([escape(item.corner)] + [f"{pins[name] * 1000:.4g}" for name in inputs]
+                    + [f"{leakage[when] / 1000:.4g}" for when in states]
+                    + [f"{item.cell.cell_leakage_power / 1000:.4g}", escape(item.run)])
+    return list_table(header, body)
+
+
+def liberty_arcs_table(spec, corners):
+    header = ["Arc", "Corner", "Load (fF)", "Rise delay (ps)", "Fall delay (ps)",
+              "Rise slew (ps)", "Fall slew (ps)", "Internal energy, rise and fall (fJ)"]
+    body, transitions = [], set()
+    for output in spec.outputs:
+        for item in corners:
+            arc = liberty_arc(item, spec, output)
+            transition, loads = arc_points(arc)
+            transitions.add(transition)
+            for load in loads:
+                figures = arc_figures(arc, transition, load)
+                body.append([f"``{output.related}`` to ``{output.name}``", escape(item.corner),
+                             f"{load * 1000:.4g}"] + [f"{value:.4g}" for value in figures])
+    if len(transitions) != 1:
+        raise DatasheetError(f"the Liberty tables of {spec.cell} differ in their middle "
+                             f"input transition")
+    return list_table(header, body, [14, 8, 10, 12, 12, 12, 12, 20]), transitions.pop()
+
+
+def liberty_section(spec, corners):
+    if spec is None:
+        return ""
+    library = corners[0].library
+    files = " and ".join(f"``{item.path}``" for item in corners)
+    arcs, transition = liberty_arcs_table(spec, corners)
+    notes = liberty_notes_table(spec, corners)
+
+    # thresholds and notes
+    opening = wrap(
+        f"The timing and power views of {spec.cell} are held in the Liberty files {files}, one "
+        f"for each corner. Delays are taken from the input crossing at "
+        f"{library.input_threshold:g}% of the CML input swing to the output crossing at "
+        f"{library.output_threshold:g}% of VDD. Slews, and the input transitions of the "
+        f"tables, are the times from {library.slew_lower:g}% to {library.slew_upper:g}% of the "
+        f"swing.")
+    if notes:
+        opening += "\n\n" + wrap(
+            "The files note how far the output threshold lies from the mid-swing measured on "
+            "each output.") + "\n\n" + notes
+
+    # pins and leakage
+    pins = wrap(
+        "The input capacitance of each pin and the static power in each input state are "
+        "listed below, with the mean that the files give as the leakage of the cell. Each row "
+        "comes from the file written at the run in its Run column.")
+
+    # arcs
+    timing = wrap(
+        f"The delay and slew of both output edges and the internal energy of a rise and a fall "
+        f"together are listed below at an input transition of {transition * 1000:.4g} ps and at "
+        f"the first, middle and last load of the tables. The internal energy is the supply "
+        f"energy less the static power and less the energy that charges the loads, so it can "
+        f"be negative.")
+
+    title = "Timing and power (Liberty)"
+    return (f"{title}\n{'=' * len(title)}\n\n{opening}\n\n{pins}\n\n"
+            f"{liberty_pins_table(corners)}\n\n{timing}\n\n{arcs}\n\n\n")
+
+
 def transfer_section(entry, curve):
     if curve is None:
         return ""
@@ -772,7 +948,7 @@ def number_sections(text):
 
 
 def render(cell, transfer, root=".", table_path=None, report_path=REPORT, limits=LIMITS,
-           run=None, kit_table=None, config=CONFIG, image_dir=None):
+           run=None, kit_table=None, config=CONFIG, image_dir=None, lib_dir=LIB_DIR):
     """Page text of one cell. transfer(cell) draws the curve and returns its Transfer.
 
     A macro of LEF CLASS BLOCK gets the page of a row of cells instead, with its
@@ -835,6 +1011,9 @@ def render(cell, transfer, root=".", table_path=None, report_path=REPORT, limits
             layout=layout_table(cell, size, area, lef_path, run),
             comparison=comparison_section(entry, area, run, rows, root, kit_table),
         )
+        spec = liberty_spec(cell, root)
+        corners = liberty_corners(spec, root / lib_dir) if spec else []
+        tables["liberty"] = liberty_section(spec, corners)
         # the curve is drawn last, once every other input has been read
         curve = transfer(cell) if entry.transfer_bench else None
         tables["transfer"] = transfer_section(entry, curve)
@@ -871,6 +1050,7 @@ def main(argv=None):
     parser.add_argument("--report", default=REPORT)
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--netlist", help="default: build/extracted/CELL.spice")
+    parser.add_argument("--lib-dir", default=LIB_DIR, help="folder of LIBRARY_CORNER.lib")
     parser.add_argument("--out", help="page, with its figure beside it; default: "
                                       f"{OUT_DIR}/CELL.rst")
     parser.add_argument("--work", default=WORK_DIR)
@@ -884,7 +1064,8 @@ def main(argv=None):
 
     try:
         page = render(args.cell, transfer, table_path=args.table, report_path=args.report,
-                      limits=args.limits, kit_table=args.kit_table, image_dir=out.parent)
+                      limits=args.limits, kit_table=args.kit_table, image_dir=out.parent,
+                      lib_dir=args.lib_dir)
     except DatasheetError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1

@@ -35,6 +35,8 @@ TOGGLE_SWING_MV = 200.0
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
 STEP = re.compile(r"^\s*toggle_step\s+(\S+)\s+(\S+)\s*$")
 DIVIDER_STEP = re.compile(r"^\s*fmax_step\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+RAIL_STEP = re.compile(r"^\s*rail_step\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+RAIL_PCT = 10.0
 
 
 class CharError(Exception):
@@ -274,6 +276,33 @@ def check_divider(steps, reported_ghz, low=TOGGLE_LOW_GHZ, high=TOGGLE_HIGH_GHZ,
     return replay(passes, reported_ghz, "fmax", low, high, count)
 
 
+def parse_rail_steps(log):
+    """Steps of a full-swing output's rate search as (GHz, low %, high %) of VDD."""
+    steps = []
+    for line in log.splitlines():
+        if not line.lstrip().startswith("rail_step"):
+            continue
+        match = RAIL_STEP.match(line)
+        if not match:
+            raise CharError(f"rail step is garbled: {line.strip()!r}")
+        try:
+            values = tuple(float(text) for text in match.groups())
+        except ValueError:
+            raise CharError(f"rail step is garbled: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise CharError(f"rail step is garbled: {line.strip()!r}")
+        steps.append((values[0] / 1e9, values[1], values[2]))
+    return steps
+
+
+def check_rails(steps, reported_ghz, low=TOGGLE_LOW_GHZ, high=TOGGLE_HIGH_GHZ,
+                count=TOGGLE_STEPS, margin=RAIL_PCT):
+    """Replay the rate search of a full-swing output: it must come within margin of both rails."""
+    passes = [(frequency, low_pct <= margin and high_pct >= 100 - margin)
+              for frequency, low_pct, high_pct in steps]
+    return replay(passes, reported_ghz, "fmax", low, high, count)
+
+
 # ------------------------------------------------------------------ tables
 def _bias_runner(corner, netlist, workdir, others):
     from . import bias
@@ -307,7 +336,11 @@ def run_bench(corner, netlist, bench, workdir, others=()):
         if "toggle_ghz" in figures:
             check_bisection(parse_steps(log), figures["toggle_ghz"])
         if "fmax_ghz" in figures:
-            check_divider(parse_divider_steps(log), figures["fmax_ghz"])
+            rails = parse_rail_steps(log)
+            if rails:
+                check_rails(rails, figures["fmax_ghz"])
+            else:
+                check_divider(parse_divider_steps(log), figures["fmax_ghz"])
         return figures
     window = parse_figures(log, supply.WINDOW)
     times, values = supply.read_waveform(workdir / bench.supply)

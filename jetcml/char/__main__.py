@@ -47,7 +47,7 @@ def main(argv=None):
             subject, benches = cell.kit.name, cell.kit.benches
             shown = args.netlist or cell.kit.netlist
             netlist = cells.expand(shown)
-            others = []
+            others = shown_others = []
             names = [figure.name for bench in benches for figure in bench.figures]
             corner_names = args.corners or list(cell.kit.corners)
             extra = {"area_um2": kit_area(cell.kit)}
@@ -55,6 +55,8 @@ def main(argv=None):
             subject, benches = args.cell, cell.benches
             shown = netlist = args.netlist or netlist_path(args.cell, args.schematic)
             others = [netlist_path(name, args.schematic) for name in cell.uses]
+            shown_others = others + list(cell.kit_netlists)
+            others += [cells.expand(path) for path in cell.kit_netlists]
             names = [figure.name for figure in cell.figures]
             corner_names = args.corners or ["tt", "ss"]
             extra = {}
@@ -65,7 +67,7 @@ def main(argv=None):
         for figures in results.values():
             figures.update(extra)
         decks = ", ".join(bench.deck for bench in benches)
-        source = ", ".join([shown] + others)
+        source = ", ".join([shown] + shown_others)
         write_table(args.out or f"tables/{subject}.csv", f"{source} with {decks}",
                     corners, list(extra) + names, results, run)
     except CharError as error:

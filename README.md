@@ -8,9 +8,12 @@ of rival latch topologies judged on what they do to the supply.
 
 ## 1. Cells
 
-The table lists the cells built so far, with the sizes of the LEF written at run 690d033 (cml_bias at run a7732cd, cml_tap at run 685a3cb). Their datasheets are in `doc/datasheets/`, the row
+The table lists the cells built so far, with the sizes of the LEF written at run 690d033 (cml_bias at run a7732cd, cml_tap at run 685a3cb, cml2cmos at the run named in its LEF's datasheet). Their datasheets are in `doc/datasheets/`, the row
 template is described in `doc/template.rst`, and what is not built or not met yet is listed in
-`signoff/pending`.
+`signoff/pending`. cml_buf and cml2cmos have Liberty views, one file a corner in `lib/`:
+`jetcml_CORNER.lib` for the CML cells, with the output delay threshold at 87.5% of VDD, and
+`cml2cmos_CORNER.lib`, with its output threshold at 50% like the kit's files. Their Verilog
+models with specify blocks, whose delays come from the typical Liberty file, are in `verilog/`.
 
 | cell        | function                                              | size                      |
 |-------------|-------------------------------------------------------|---------------------------|
@@ -19,6 +22,7 @@ template is described in `doc/template.rst`, and what is not built or not met ye
 | cml_latch_p | latch as cml_latch_r with PMOS loads on VBP (rival B) | 55 sites, 26.40 x 7.56 um |
 | cml_bias    | constant-gm bias with start-up and VBP replica, drives VBN and VBP | 307 sites, 147.36 x 7.56 um |
 | cml_tap     | row end with VBN and VBP decoupling                   | 16 sites, 7.68 x 7.56 um  |
+| cml2cmos    | CML pair to full-swing CMOS: mirror amplifier on three unit tails and an inverter | 149 sites, 71.52 x 7.56 um |
 | jetcml_slice | block of one row: cml_tap, cml_bias, cml_buf, two cml_latch_r, two cml_latch_p, cml_tap | 300.48 x 7.56 um |
 
 ## 2. Tools
@@ -37,14 +41,14 @@ what it judges. Only a run whose last line is `SIGNOFF PASS` is signed off. A ru
 
 On a fresh machine two commands do all the set-up and work:
 
-    make all     # virtual environment, layouts, LEF, extraction, tables, datasheets and signoff run signoff/jetcml.toml
+    make all     # virtual environment, layouts, LEF, extraction, tables, Liberty, datasheets and signoff run signoff/jetcml.toml
     make test    # all of the above, then the pytest suite and the cross-checks of the tables
 
 `bash .ci/run` installs the system packages that the flow uses and then runs `make test`.
 `make corners` adds the ff, sf and fs rows to the tables, `make steps` compares the supply
 benches at a 1 ps time step with the 5 ps step of CI, `make candidates` runs the study of unit
 tail devices into build/tables/tail_candidates.csv, and `make views` copies the rebuilt LEF,
-tables and datasheets into the committed folders. The last four are run outside CI.
+Liberty, Verilog, tables and datasheets into the committed folders. The last four are run outside CI.
 
 ## 4. Layout of the repository
 
@@ -55,6 +59,7 @@ tables and datasheets into the committed folders. The last four are run outside 
 | jetcml/       | LEF writer, characterisation, checks, datasheets       |
 | benches/      | ngspice testbenches of the specification rows          |
 | lef/, tables/ | committed generated views                              |
+| lib/, verilog/ | committed generated Liberty and Verilog with specify  |
 | signoff/      | sign-off configuration, locked limits, pending list    |
 | tests/        | pytest suite, test inputs, fault patches               |
 | doc/          | template and design review tables, datasheets          |
