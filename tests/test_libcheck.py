@@ -128,7 +128,7 @@ BAD_FIGURES = {
 @pytest.mark.parametrize("name, table, estimate, signed, message", BAD_FIGURES.values(),
                          ids=BAD_FIGURES.keys())
 def test_bad_figure_fails(name, table, estimate, signed, message):
-    with pytest.raises(LibcheckError, match=message):
+    with pytest.raises(CharError, match=message):
         libcheck.compare("tt", name, table, estimate, signed=signed)
 
 

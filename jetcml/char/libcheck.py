@@ -9,8 +9,8 @@ from dataclasses import replace
 from pathlib import Path
 
 from . import CharError, corner_header, current_run, load_corners, run_deck, select_corners
-from . import libchar, liberty
-from .crosscheck import Row, csv_line, COLUMNS, describe, listed_misses, miss_key, PENDING
+from . import crosscheck, libchar, liberty
+from .crosscheck import COLUMNS, PENDING, csv_line, describe, listed_misses, miss_key
 from .netlist import devices, spice_number
 
 # ------------------------------------------------------------------ windows
@@ -43,15 +43,8 @@ def compare(corner, figure, table, estimate, signed=False, subject=""):
     kind = "cin_ff" if kind.startswith("cin_") else kind
     if kind not in WINDOWS:
         raise LibcheckError(f"figure {figure} has no window")
-    figure = f"{subject}.{figure}" if subject else figure
-    for name, value in (("table", table), ("estimate", estimate)):
-        if not math.isfinite(value) or (value <= 0 and not signed):
-            raise LibcheckError(f"{corner} {figure}: {name} value {value!r} is not a positive number")
-    if table == 0:
-        raise LibcheckError(f"{corner} {figure}: a table value of 0 has no ratio")
-    low, high = WINDOWS[kind]
-    ratio = estimate / table
-    return Row(corner, figure, table, estimate, ratio, low, high, low <= ratio <= high)
+    row = crosscheck.compare(corner, kind, table, estimate, windows=WINDOWS, signed=signed)
+    return replace(row, figure=f"{subject}.{figure}" if subject else figure)
 
 
 # ------------------------------------------------------------------ waveform
