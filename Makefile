@@ -104,10 +104,14 @@ clean:
 	rm -rf build
 
 # ------------------------------------------------------------------ per cell
+# The kit's PCell library writes a preprocessed copy of some PCell code to the
+# temporary folder under a fixed name when KLayout starts, so every KLayout run
+# of the flow gets a temporary folder of its own to run beside the others.
 define cell_rules
 build/gds/$(1).gds: cells/$(1)/$(1).rb $(wildcard template/*.rb)
 	@mkdir -p build/gds
-	$(KLAYOUT) -zz -r cells/$(1)/$(1).rb -rd root=. -rd out=$$@
+	@mkdir -p build/tmp/$(1)
+	TMPDIR=$(CURDIR)/build/tmp/$(1) $(KLAYOUT) -zz -r cells/$(1)/$(1).rb -rd root=. -rd out=$$@
 
 build/lef/$(1).lef: build/gds/$(1).gds cells/$(1)/$(1).cdl jetcml/lef.py | $(VENV)/ready
 	$(PYTHON) -m jetcml.lef cell --gds $$< --cell $(1) --cdl cells/$(1)/$(1).cdl --out $$@
@@ -165,7 +169,8 @@ $(foreach lib,$(LIBRARIES),$(eval $(call library_rules,$(lib))))
 
 # ------------------------------------------------------------------ slice
 build/gds/$(SLICE).gds: cells/$(SLICE)/$(SLICE).rb $(GDS) $(wildcard template/*.rb)
-	$(KLAYOUT) -zz -r $< -rd root=. -rd gds=build/gds -rd out=$@
+	@mkdir -p build/tmp/$(SLICE)
+	TMPDIR=$(CURDIR)/build/tmp/$(SLICE) $(KLAYOUT) -zz -r $< -rd root=. -rd gds=build/gds -rd out=$@
 
 build/lef/$(SLICE).lef: build/gds/$(SLICE).gds cells/$(SLICE)/$(SLICE).cdl jetcml/lef.py | $(VENV)/ready
 	$(PYTHON) -m jetcml.lef cell --block --gds $< --cell $(SLICE) --cdl cells/$(SLICE)/$(SLICE).cdl --out $@
