@@ -8,7 +8,8 @@ of rival latch topologies judged on what they do to the supply.
 
 ## 1. Cells
 
-The table lists the cells built so far, with the sizes of the LEF written at run 690d033 (cml_bias at run a7732cd, cml_tap at run 685a3cb, cml2cmos at the run named in its LEF's datasheet). Their datasheets are in `doc/datasheets/`, the row
+The table lists the cells built so far, with the sizes of their committed LEF in `lef/`, which
+tests/test_readme.py compares with the table. Their datasheets are in `doc/datasheets/`, the row
 template is described in `doc/template.rst`, and what is not built or not met yet is listed in
 `signoff/pending`. cml_buf and cml2cmos have Liberty views, one file a corner in `lib/`:
 `jetcml_CORNER.lib` for the CML cells, with the output delay threshold at 87.5% of VDD, and
@@ -18,12 +19,12 @@ models with specify blocks, whose delays come from the typical Liberty file, are
 | cell        | function                                              | size                      |
 |-------------|-------------------------------------------------------|---------------------------|
 | cml_buf     | differential buffer, rppd loads, unit tail            | 51 sites, 24.48 x 7.56 um |
-| cml_latch_r | latch, track and regeneration pairs on a clock pair, rppd loads (rival A) | 63 sites, 30.24 x 7.56 um |
-| cml_latch_p | latch as cml_latch_r with PMOS loads on VBP (rival B) | 55 sites, 26.40 x 7.56 um |
+| cml_latch_r | latch, track and regeneration pairs on a clock pair, rppd loads (rival A) | 68 sites, 32.64 x 7.56 um |
+| cml_latch_p | latch as cml_latch_r with PMOS loads on VBP (rival B) | 68 sites, 32.64 x 7.56 um |
 | cml_bias    | constant-gm bias with start-up and VBP replica, drives VBN and VBP | 307 sites, 147.36 x 7.56 um |
 | cml_tap     | row end with VBN and VBP decoupling                   | 16 sites, 7.68 x 7.56 um  |
 | cml2cmos    | CML pair to full-swing CMOS: mirror amplifier on three unit tails and an inverter | 149 sites, 71.52 x 7.56 um |
-| jetcml_slice | block of one row: cml_tap, cml_bias, cml_buf, two cml_latch_r, two cml_latch_p, cml_tap | 300.48 x 7.56 um |
+| jetcml_slice | block of one row: cml_tap, cml_bias, cml_buf, two cml_latch_r, two cml_latch_p, cml_tap | 317.76 x 7.56 um |
 
 ## 2. Tools
 
