@@ -312,7 +312,10 @@ are listed below.
        thresholds at 50%, and it is characterised with CML input levels.
      - cml2cmos characterisation at tt and ss with CML input levels, and
        the hand check of one arc against ngspice given for R8.
-     - Not built. ``plan:cell:cml2cmos``
+     - Built. Both Liberty files set the input delay threshold at 50% of the
+       CML input swing (VDD - 0.15 V) and say in their notes that it is a
+       share of that swing, not of VDD. cml2cmos is characterised with CML
+       input levels (section 9).
 
 
 5 Second round
@@ -888,3 +891,53 @@ is taken off each rising output, as Liberty expects. Each output of a pair
 carries the whole internal energy of its input's edge, which is how the
 sign-off compares it, so a power tool that adds both pins of a pair counts
 that energy twice. The files say so in their notes.
+
+
+10 Third round
+==============
+
+The third round reviewed the landing of the latches, cml_bias, cml_tap and
+the slice by running it, and then read the next work orders. Its findings
+are listed below, each with the test or run that will hold it and the work
+order that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Id
+     - Failing case
+     - Test or run that covers it
+     - State
+   * - T1
+     - A latch proven only with a 1 GHz clock may give extra output
+       crossings under the 3.5 ns holds and the supply tone of the study.
+     - Project rows div_r_prbs_edges and div_p_prbs_edges (a hold case of
+       one PRBS7 period, quiet and with a 40 mVpp tone, at tt and ss).
+     - Not built. Clock-drive work order.
+   * - T2
+     - The slice clock edge estimated from the latch clock pins alone reads
+       half of what is measured.
+     - Second estimate of the slice clock edge from the capacitance of the
+       whole clock net at the operating point.
+     - Not built. Clock-drive work order.
+   * - T3
+     - Liberty thresholds sit at mid-swing only for a 300 mV swing, and the
+       re-simulation uses the same thresholds, so nothing fails.
+     - Each Liberty file states the offset of every output from its measured
+       mid-swing. One tt and one ss arc of each latch against the
+       differential crossing.
+     - Built for cml_buf (section 9). The latches follow with their Liberty
+       after the routed block.
+   * - T4
+     - S(f) is a peak-to-peak and always positive, so a TIE taken with the
+       wrong sign passes a comparison by size.
+     - Signed in-phase TIE component at m = 1 against minus the delay's
+       slope with VDD times the tone.
+     - Not built. Supply study, part 1.
+   * - T5
+     - CI on 2 cores took 41 min before cml2cmos, Liberty, the block and the
+       study.
+     - The CI time under taskset -c 0,1 in every closing note, and a work
+       order that brings CI within 35 min on 2 cores.
+     - In work. CI budget work order.
