@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from jetcml.char import CharError
+from jetcml.char.errors import CharError
 from jetcml.char.netlist import devices, spice_number
 
 UNIT = re.compile(r'UNIT_TAIL\s*=\s*\{\s*"w"\s*=>\s*([0-9.]+)\s*,\s*"l"\s*=>\s*([0-9.]+)\s*,'

@@ -517,7 +517,7 @@ def fake_crosscheck(monkeypatch, passed=True):
                              bench=BENCH, check=ROOT / "benches" / "buf_check.sp",
                              supply=SimpleNamespace(deck="benches/buf_supply.sp"))
     rows = [check.compare("tt", "swing_mv", 358.0, 330.7 if passed else 100.0)]
-    monkeypatch.setattr(check, "crosscheck", lambda *args: (inputs, rows))
+    monkeypatch.setattr("jetcml.char.crosscheck.__main__.crosscheck", lambda *args: (inputs, rows))
 
 
 @pytest.mark.parametrize("kept, code", [((FINE_PASS,), 0), ((FINE_PASS, FINE_FAIL), 1)])

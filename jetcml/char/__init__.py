@@ -13,6 +13,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from .errors import CharError
+
 KIT = "ihp-sg13g2"
 MODELS = Path("ihp-sg13g2/libs.tech/ngspice/models")
 SPICEINIT = Path("ihp-sg13g2/libs.tech/ngspice/.spiceinit")
@@ -37,10 +39,6 @@ STEP = re.compile(r"^\s*toggle_step\s+(\S+)\s+(\S+)\s*$")
 DIVIDER_STEP = re.compile(r"^\s*fmax_step\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 RAIL_STEP = re.compile(r"^\s*rail_step\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 RAIL_PCT = 10.0
-
-
-class CharError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
