@@ -10,6 +10,7 @@ VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 SIGNOFF  ?= signoff
 CONFIG   := signoff/jetcml.toml
+SIGNOFF_RUN := build/signoff/jetcml
 KLAYOUT  ?= klayout
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -27,7 +28,8 @@ CHAR_SOURCES := $(wildcard jetcml/*.py jetcml/char/*.py benches/*.sp benches/*.i
 
 # the slice of the supply study, a block of the row cells
 SLICE    := jetcml_slice
-SLICE_VIEWS := build/gds/$(SLICE).gds build/lef/$(SLICE).lef build/tables/$(SLICE).csv
+SLICE_VIEWS := build/gds/$(SLICE).gds build/lef/$(SLICE).lef
+SLICE_TABLE := build/tables/$(SLICE).csv
 SLICE_CHECK := build/tables/$(SLICE)_check.csv
 SLICE_SHEET := build/datasheets/$(SLICE).rst
 SLICE_SHEET_INPUTS := tables/$(SLICE).csv cells/$(SLICE)/$(SLICE).toml cells/$(SLICE)/$(SLICE).cdl \
@@ -68,14 +70,16 @@ $(VENV)/ready: pyproject.toml
 	touch $@
 
 # ------------------------------------------------------------------ top targets
-all: signoff $(DATASHEETS) $(SLICE_SHEET)
+all: signoff $(TABLES) $(SLICE_TABLE) $(DATASHEETS) $(SLICE_SHEET)
 
 test: all pytest $(CHECKS) $(SLICE_CHECK) $(LIB_CHECKS)
 
 pytest: $(NETLISTS) | $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(GDS) $(LEF) $(TABLES) $(SLICE_VIEWS) $(LIBS) $(VERILOG)
+# The tables are written after the sign-off run and take every figure of a
+# bench that it simulates from its logs, so that no bench runs twice.
+signoff: $(GDS) $(LEF) $(SLICE_VIEWS) $(LIBS) $(VERILOG)
 	$(SIGNOFF) run $(CONFIG)
 
 corners: $(NETLISTS) | $(VENV)/ready
@@ -91,7 +95,7 @@ steps: $(TABLES) $(KIT_TABLES) | $(VENV)/ready
 candidates: | $(VENV)/ready
 	$(PYTHON) -m jetcml.char.candidates --out build/tables/tail_candidates.csv
 
-views: $(LEF) $(TABLES) $(KIT_TABLES) $(CHECKS) $(DATASHEETS) $(SLICE_VIEWS) $(SLICE_CHECK) $(SLICE_SHEET) \
+views: $(LEF) $(TABLES) $(KIT_TABLES) $(CHECKS) $(DATASHEETS) $(SLICE_VIEWS) $(SLICE_TABLE) $(SLICE_CHECK) $(SLICE_SHEET) \
   $(LIBS) $(VERILOG) $(LIB_CHECKS)
 	@mkdir -p lib verilog
 	cp $(LEF) build/lef/$(SLICE).lef lef/
@@ -120,10 +124,10 @@ build/extracted/$(1).spice: build/gds/$(1).gds cells/$(1)/$(1).cdl
 	$(SIGNOFF) extract $(CONFIG) $(1)
 
 # The committed table seeds the build copy, so that corners run apart keep their rows.
-build/tables/$(1).csv: build/extracted/$(1).spice $(USES_$(1):%=build/extracted/%.spice) cells/$(1)/$(1).toml $(CHAR_SOURCES) | $(VENV)/ready
+build/tables/$(1).csv: build/extracted/$(1).spice $(USES_$(1):%=build/extracted/%.spice) cells/$(1)/$(1).toml $(CHAR_SOURCES) signoff | $(VENV)/ready
 	@mkdir -p build/tables
 	@if [ -f tables/$(1).csv ] && [ ! -f $$@ ]; then cp tables/$(1).csv $$@; fi
-	$(PYTHON) -m jetcml.char $(1) --corners $(CORNERS) --out $$@
+	$(PYTHON) -m jetcml.char $(1) --corners $(CORNERS) --out $$@ --signoff-run $(SIGNOFF_RUN)
 
 # The committed report seeds the build copy, so that its 1 ps rows are kept.
 # A latch's clock-to-Q is compared with the delay in the buffer's table.
@@ -178,10 +182,10 @@ build/lef/$(SLICE).lef: build/gds/$(SLICE).gds cells/$(SLICE)/$(SLICE).cdl jetcm
 build/extracted/$(SLICE).spice: build/gds/$(SLICE).gds cells/$(SLICE)/$(SLICE).cdl
 	$(SIGNOFF) extract $(CONFIG) $(SLICE)
 
-build/tables/$(SLICE).csv: build/extracted/$(SLICE).spice build/extracted/cml_buf.spice cells/$(SLICE)/$(SLICE).toml $(CHAR_SOURCES) | $(VENV)/ready
+$(SLICE_TABLE): build/extracted/$(SLICE).spice build/extracted/cml_buf.spice cells/$(SLICE)/$(SLICE).toml $(CHAR_SOURCES) signoff | $(VENV)/ready
 	@mkdir -p build/tables
 	@if [ -f tables/$(SLICE).csv ] && [ ! -f $@ ]; then cp tables/$(SLICE).csv $@; fi
-	$(PYTHON) -m jetcml.char $(SLICE) --corners $(CORNERS) --out $@
+	$(PYTHON) -m jetcml.char $(SLICE) --corners $(CORNERS) --out $@ --signoff-run $(SIGNOFF_RUN)
 
 # The least margin of the slice against its cell's own bench at the slice's current,
 # and its currents and bias voltages against unit tails and the table of cml_bias.

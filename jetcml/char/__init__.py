@@ -321,6 +321,20 @@ def _slice_runner(corner, netlist, workdir, others):
 RUNNERS = {"bias": _bias_runner, "bias_loop": _bias_loop_runner, "slice": _slice_runner}
 
 
+def log_figures(log, bench):
+    """Named figures of a bench's log, with its rate searches replayed."""
+    figures = parse_figures(log, bench.names)
+    if "toggle_ghz" in figures:
+        check_bisection(parse_steps(log), figures["toggle_ghz"])
+    if "fmax_ghz" in figures:
+        rails = parse_rail_steps(log)
+        if rails:
+            check_rails(rails, figures["fmax_ghz"])
+        else:
+            check_divider(parse_divider_steps(log), figures["fmax_ghz"])
+    return figures
+
+
 def run_bench(corner, netlist, bench, workdir, others=()):
     """Figures of one bench at one corner; a supply bench's come from its waveform."""
     from . import supply
@@ -330,29 +344,78 @@ def run_bench(corner, netlist, bench, workdir, others=()):
         return RUNNERS[bench.runner](corner, netlist, workdir, others)
     log = run_deck(deck_text(corner, netlist, bench.deck, others=others), workdir)
     if bench.supply is None:
-        figures = parse_figures(log, bench.names)
-        if "toggle_ghz" in figures:
-            check_bisection(parse_steps(log), figures["toggle_ghz"])
-        if "fmax_ghz" in figures:
-            rails = parse_rail_steps(log)
-            if rails:
-                check_rails(rails, figures["fmax_ghz"])
-            else:
-                check_divider(parse_divider_steps(log), figures["fmax_ghz"])
-        return figures
+        return log_figures(log, bench)
     window = parse_figures(log, supply.WINDOW)
     times, values = supply.read_waveform(workdir / bench.supply)
     return supply.figures(times, values, window["window_from_s"], window["window_to_s"], corner.vdd)
 
 
-def characterise(netlist, benches, corners, workroot, workers=None, others=()):
-    """Every bench at every corner, one folder and one ngspice thread a run."""
+# ------------------------------------------------------------------ figures of the sign-off run
+def signoff_benches(config):
+    """signoff's benches, by the deck a bench runs or by the runner of a command bench.
+
+    Each is given with the corners at which the run simulates it: those of the
+    specification rows on its figures, in the configuration and its includes.
+    """
+    data = read_toml(config, "sign-off configuration")
+    entries = [data]
+    included = data.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        entries.append(read_toml(path, "included sign-off configuration"))
+    corners = [entry["name"] for part in entries for entry in part.get("corner", [])
+               if "process" in entry]
+    runs = {}
+    for part in entries:
+        for row in part.get("spec", []):
+            bench = str(row.get("figure", "")).split(".")[0]
+            runs.setdefault(bench, set()).update(row.get("corners", corners))
+    names = {}
+    for entry in data.get("bench", []):
+        if not isinstance(entry, dict) or "name" not in entry:
+            raise CharError(f"sign-off configuration {config} has a garbled bench")
+        key = ("deck", entry["deck"]) if "deck" in entry else ("runner", entry["name"])
+        names[key] = (entry["name"], frozenset(runs.get(entry["name"], ())))
+    return names
+
+
+def signoff_name(bench, names, corner=None):
+    """signoff's name of a bench that its run simulates at the corner, else None."""
+    if getattr(bench, "runner", None) is not None:
+        found = names.get(("runner", bench.runner))
+    elif bench.supply is not None:
+        found = None
+    else:
+        found = names.get(("deck", bench.deck))
+    if found is None or (corner is not None and corner.name not in found[1]):
+        return None
+    return found[0]
+
+
+def signoff_figures(run_dir, name, corner, bench):
+    """Figures of a bench at a corner from the log that signoff's spec run left."""
+    folder = Path(run_dir) / "spec" / name / corner.name
+    logs = [folder / log for log in ("run.log", "command.log") if (folder / log).is_file()]
+    if len(logs) != 1:
+        raise CharError(f"sign-off run {run_dir} holds {len(logs)} logs of bench {name} at "
+                        f"{corner.name}, not one")
+    return log_figures(logs[0].read_text(errors="replace"), bench)
+
+
+def characterise(netlist, benches, corners, workroot, workers=None, others=(), signoff=None):
+    """Every bench at every corner, one folder and one ngspice thread a run.
+
+    With signoff = (run folder, bench names), a bench that the sign-off run
+    simulates is read from its log there instead of being simulated again.
+    """
     workroot = Path(workroot)
     jobs = [(corner, bench) for corner in corners for bench in benches]
     workers = max(1, min(len(jobs), workers or os.cpu_count() or 1))
 
     def one(job):
         corner, bench = job
+        name = signoff_name(bench, signoff[1], corner) if signoff else None
+        if name is not None:
+            return signoff_figures(signoff[0], name, corner, bench)
         return run_bench(corner, netlist, bench, workroot / corner.name / Path(bench.deck).stem,
                          others=others)
 

@@ -4,10 +4,12 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from jetcml import abstract, cells
 
-from . import CharError, characterise, current_run, load_corners, select_corners, write_table
+from . import (CharError, characterise, current_run, load_corners, select_corners, signoff_benches,
+               signoff_name, write_table)
 
 
 def kit_area(kit):
@@ -37,6 +39,9 @@ def main(argv=None):
     parser.add_argument("--out", help="default: tables/CELL.csv or tables/KIT.csv")
     parser.add_argument("--work", default="build/char")
     parser.add_argument("--workers", type=int)
+    parser.add_argument("--signoff-run", help="folder of a signoff run whose benches stand for "
+                                              "the cell's own runs, such as build/signoff/jetcml")
+    parser.add_argument("--config", default="signoff/jetcml.toml")
     args = parser.parse_args(argv)
 
     try:
@@ -62,11 +67,24 @@ def main(argv=None):
             extra = {}
         corners = select_corners(load_corners(args.limits), corner_names)
         run = current_run()
+        signoff = None
+        if args.signoff_run:
+            if not Path(args.signoff_run, "report.json").is_file():
+                raise CharError(f"sign-off run {args.signoff_run} has no report.json")
+            signoff = (args.signoff_run, signoff_benches(args.config))
         results = characterise(netlist, benches, corners, f"{args.work}/{subject}",
-                               workers=args.workers, others=others)
+                               workers=args.workers, others=others, signoff=signoff)
         for figures in results.values():
             figures.update(extra)
         decks = ", ".join(bench.deck for bench in benches)
+        if signoff:
+            taken = []
+            for bench in benches:
+                found = [corner.name for corner in corners if signoff_name(bench, signoff[1], corner)]
+                if found:
+                    taken.append(f"{bench.deck} at {' and '.join(found)}")
+            if taken:
+                decks += f" ({', '.join(taken)} from the sign-off run in {args.signoff_run})"
         source = ", ".join([shown] + shown_others)
         write_table(args.out or f"tables/{subject}.csv", f"{source} with {decks}",
                     corners, list(extra) + names, results, run)
