@@ -74,7 +74,7 @@ all: signoff $(TABLES) $(SLICE_TABLE) $(DATASHEETS) $(SLICE_SHEET)
 
 test: all pytest $(CHECKS) $(SLICE_CHECK) $(LIB_CHECKS)
 
-pytest: $(NETLISTS) | $(VENV)/ready
+pytest: $(NETLISTS) build/tables/cml_buf_check.csv | $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # The tables are written after the sign-off run and take every figure of a
