@@ -11,6 +11,7 @@ PYTHON   := $(VENV)/bin/python
 SIGNOFF  ?= signoff
 CONFIG   := signoff/jetcml.toml
 SIGNOFF_RUN := build/signoff/jetcml
+SIGNOFF_DONE := build/signoff/jetcml.done
 KLAYOUT  ?= klayout
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -78,9 +79,15 @@ pytest: $(NETLISTS) build/tables/cml_buf_check.csv | $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # The tables are written after the sign-off run and take every figure of a
-# bench that it simulates from its logs, so that no bench runs twice.
-signoff: $(GDS) $(LEF) $(SLICE_VIEWS) $(LIBS) $(VERILOG)
+# bench that it simulates from its logs, so that no bench runs twice. A run
+# that ends in SIGNOFF PASS or OPEN exits 0 and leaves the stamp.
+signoff: $(SIGNOFF_DONE)
+
+$(SIGNOFF_DONE): $(GDS) $(LEF) $(SLICE_VIEWS) $(LIBS) $(VERILOG) $(CONFIG) signoff/jetcml.limits.toml \
+  signoff/pending $(CHAR_SOURCES) $(wildcard lef/*.lef lib/*.lib verilog/*.v cells/*/*.cdl cells/*/*.v tests/faults/*)
+	rm -f $@
 	$(SIGNOFF) run $(CONFIG)
+	touch $@
 
 corners: $(NETLISTS) | $(VENV)/ready
 	@mkdir -p build/tables
@@ -124,7 +131,7 @@ build/extracted/$(1).spice: build/gds/$(1).gds cells/$(1)/$(1).cdl
 	$(SIGNOFF) extract $(CONFIG) $(1)
 
 # The committed table seeds the build copy, so that corners run apart keep their rows.
-build/tables/$(1).csv: build/extracted/$(1).spice $(USES_$(1):%=build/extracted/%.spice) cells/$(1)/$(1).toml $(CHAR_SOURCES) signoff | $(VENV)/ready
+build/tables/$(1).csv: build/extracted/$(1).spice $(USES_$(1):%=build/extracted/%.spice) cells/$(1)/$(1).toml $(CHAR_SOURCES) $(SIGNOFF_DONE) | $(VENV)/ready
 	@mkdir -p build/tables
 	@if [ -f tables/$(1).csv ] && [ ! -f $$@ ]; then cp tables/$(1).csv $$@; fi
 	$(PYTHON) -m jetcml.char $(1) --corners $(CORNERS) --out $$@ --signoff-run $(SIGNOFF_RUN)
@@ -136,7 +143,7 @@ build/tables/$(1)_check.csv: build/tables/$(1).csv $(if $(USES_$(1)),build/table
 	$(PYTHON) -m jetcml.char.crosscheck $(1) --table $$< --corners $(CORNERS) --out $$@ \
 	  --buffer-table build/tables/cml_buf.csv
 
-build/datasheets/$(1).rst: build/tables/$(1).csv $(if $(KIT_$(1)),build/tables/$(KIT_$(1)).csv) signoff | $(VENV)/ready
+build/datasheets/$(1).rst: build/tables/$(1).csv $(if $(KIT_$(1)),build/tables/$(KIT_$(1)).csv) $(SIGNOFF_DONE) | $(VENV)/ready
 	@mkdir -p build/datasheets
 	$(PYTHON) -m jetcml.datasheet $(1) --table $$< --out $$@ --lib-dir build/lib \
 	  $(if $(KIT_$(1)),--kit-table build/tables/$(KIT_$(1)).csv)
@@ -182,7 +189,7 @@ build/lef/$(SLICE).lef: build/gds/$(SLICE).gds cells/$(SLICE)/$(SLICE).cdl jetcm
 build/extracted/$(SLICE).spice: build/gds/$(SLICE).gds cells/$(SLICE)/$(SLICE).cdl
 	$(SIGNOFF) extract $(CONFIG) $(SLICE)
 
-$(SLICE_TABLE): build/extracted/$(SLICE).spice build/extracted/cml_buf.spice cells/$(SLICE)/$(SLICE).toml $(CHAR_SOURCES) signoff | $(VENV)/ready
+$(SLICE_TABLE): build/extracted/$(SLICE).spice build/extracted/cml_buf.spice cells/$(SLICE)/$(SLICE).toml $(CHAR_SOURCES) $(SIGNOFF_DONE) | $(VENV)/ready
 	@mkdir -p build/tables
 	@if [ -f tables/$(SLICE).csv ] && [ ! -f $@ ]; then cp tables/$(SLICE).csv $@; fi
 	$(PYTHON) -m jetcml.char $(SLICE) --corners $(CORNERS) --out $@ --signoff-run $(SIGNOFF_RUN)
@@ -196,7 +203,7 @@ $(SLICE_CHECK): build/tables/$(SLICE).csv build/tables/cml_bias.csv $(NETLISTS) 
 # The page takes the committed table and the last sign-off report, so that it
 # never starts a characterisation run. Under views it shows a new slice table
 # only at the next run, because the table is copied in after the page is made.
-$(SLICE_SHEET): $(SLICE_SHEET_INPUTS) signoff | $(VENV)/ready
+$(SLICE_SHEET): $(SLICE_SHEET_INPUTS) $(SIGNOFF_DONE) | $(VENV)/ready
 	@mkdir -p build/datasheets
 	$(PYTHON) -m jetcml.datasheet $(SLICE) --table tables/$(SLICE).csv --out $@
 
