@@ -940,4 +940,5 @@ order that builds it.
        study.
      - The CI time under taskset -c 0,1 in every closing note, and a work
        order that brings CI within 35 min on 2 cores.
-     - In work. CI budget work order.
+     - Built. ``make -j`` with the tables read from the sign-off run; CI took
+       1753 s under ``taskset -c 0,1`` at run a147390 (doc/ci.rst).

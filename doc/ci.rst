@@ -1,0 +1,111 @@
+.. ============================================================================
+.. ci.rst    time of each step of the flow in CI
+.. ============================================================================
+
+==============
+jetcml CI time
+==============
+
+CI runs ``bash .ci/run``, which installs the system packages and then calls
+``make -j N test`` with N the number of cores the run may use. A machine of the
+project has 2 cores unless it says more, so the budget of the jetcml
+architecture, section 10, is set for 2 cores, and the whole run must end within
+60 minutes there.
+
+
+1 Flow order
+============
+
+Each ngspice run uses one thread and a folder of its own, and every KLayout
+run of the flow gets a temporary folder of its own, because the kit's PCell
+library writes a file of a fixed name to the temporary folder when KLayout
+starts. The per-cell steps (layouts, LEF, extraction, tables, check tables and
+datasheets) therefore run side by side under ``make -j``.
+
+The sign-off run comes before the tables. Every figure of a bench that it
+simulates (buf, div_r, div_p, latch_margin at ss, bias, slice and c2c at tt
+and ss) is read from its logs by ``jetcml/char`` with ``--signoff-run``, so
+that no bench is simulated twice. Benches that signoff does not run (input
+capacitance, supply current, the tap, the bias loop and the kit comparison)
+are still simulated for the tables. A parallel build (``make -j2``, run
+a147390) and a serial one (``make -j1``, run 344a44c) gave the same tables,
+check tables, LEF, Liberty, Verilog and datasheets, value for value.
+
+
+2 Step times
+============
+
+The table below gives the time of each group of steps of ``make test`` on a
+fresh clone at run 344a44c, each group made on its own after the groups above
+it: with ``make -j2`` under ``taskset -c 0,1``, and with ``make -j8`` on the
+whole machine of 8 cores. The system packages of ``.ci/run`` are left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Step
+     - 2 cores (s)
+     - 8 cores (s)
+   * - Virtual environment
+     - 12
+     - 12
+   * - Layouts, LEF and extraction
+     - 14
+     - 6
+   * - Liberty and Verilog
+     - 249
+     - 167
+   * - Sign-off run
+     - 1047
+     - 363
+   * - Tables
+     - 52
+     - 39
+   * - Check tables
+     - 377
+     - 144
+   * - pytest
+     - 20
+     - 20
+   * - Datasheets
+     - 2
+     - 1
+   * - Total
+     - 1773
+     - 753
+
+Inside the sign-off run the longest checks were spec, logic and arcs, which
+signoff reported as 994, 739 and 367 s on 2 cores and 336, 198 and 58 s on 8.
+Its checks overlap, so these figures do not add up to the run's time.
+
+A whole ``bash .ci/run`` on a fresh clone with an empty HOME took 1753 s
+under ``taskset -c 0,1`` at run a147390.
+
+
+3 Budget
+========
+
+The budget of the architecture is given below beside the measured time on 2
+cores. The supply study and the routed block are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 18 18
+
+   * - Step
+     - Budget on 2 cores
+     - Measured on 2 cores
+   * - Set-up, layouts, LEF, extraction, tables and Liberty at tt and ss,
+       signoff run, pytest
+     - 35 min
+     - 29.2 min (run a147390)
+   * - Supply study, tt and ss, one ngspice session each, side by side
+     - 20 min
+     - not built
+   * - Routed block
+     - 5 min
+     - not built
+   * - Total
+     - 60 min
+     - 29.2 min

@@ -45,7 +45,8 @@ On a fresh machine two commands do all the set-up and work:
     make all     # virtual environment, layouts, LEF, extraction, tables, Liberty, datasheets and signoff run signoff/jetcml.toml
     make test    # all of the above, then the pytest suite and the cross-checks of the tables
 
-`bash .ci/run` installs the system packages that the flow uses and then runs `make test`.
+`bash .ci/run` installs the system packages that the flow uses and then runs `make -j N test`
+with N the number of cores it may use. `doc/ci.rst` gives the time of each step.
 `make corners` adds the ff, sf and fs rows to the tables, `make steps` compares the supply
 benches at a 1 ps time step with the 5 ps step of CI, `make candidates` runs the study of unit
 tail devices into build/tables/tail_candidates.csv, and `make views` copies the rebuilt LEF,
