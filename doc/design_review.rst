@@ -846,7 +846,12 @@ hence the trailing +).
      - 4.633
      - 1eed5d1+
 
-Attempt 2 meets all three c2c rows, the delay by 1.6% at ss. The third tail
+Attempt 2 meets all three c2c rows. The sign-off run of the built cell reads
+55.78 ps at tt and 77.31 ps at ss (tables/cml2cmos.csv, run 344a44c), which
+keeps 3.4% of margin at ss, with a duty cycle of 51.36% and 4.875 GHz there.
+The figures of the attempts above come from the project's own runs of the c2c
+bench, whose load inverter is the kit's schematic cell, while signoff loads the
+cell with the kit's layout of sg13g2_inv_1 extracted by Magic. The third tail
 costs 24 um of width and raises the supply current from 327 to 449 uA at tt.
 Extraction adds 3 to 6 ps to the schematic delay, most of it on the nodes OUT
 and MIRROR (2.2 and 2.4 fF of wiring).
