@@ -21,8 +21,9 @@ GDS        := $(CELLS:%=build/gds/%.gds)
 LEF        := $(CELLS:%=build/lef/%.lef) build/lef/jetcml_site.lef
 NETLISTS   := $(CELLS:%=build/extracted/%.spice)
 TABLES     := $(CELLS:%=build/tables/%.csv)
-# cml2cmos has no check table of its own: every figure of its bench is a c2c
-# row that signoff simulates again, and its Liberty has the check of its library.
+# cml2cmos has no check table of its own. Its duty, delay and rate are c2c rows
+# that signoff simulates again, and the check of its library compares its
+# supply current with the Liberty leakage.
 CHECKS     := $(filter-out build/tables/cml2cmos_check.csv,$(CELLS:%=build/tables/%_check.csv))
 DATASHEETS := $(CELLS:%=build/datasheets/%.rst)
 CHAR_SOURCES := $(wildcard jetcml/*.py jetcml/char/*.py benches/*.sp benches/*.inc)
@@ -164,7 +165,7 @@ $(CORNERS:%=build/lib/$(1)_%.lib) &: $(foreach cell,$(LIB_CELLS_$(1)),build/extr
 	@mkdir -p build/lib
 	$(PYTHON) -m jetcml.char.libchar $(1) --corners $(CORNERS) --out build/lib
 
-build/tables/$(1)_liberty_check.csv: $(CORNERS:%=build/lib/$(1)_%.lib) | $(VENV)/ready
+build/tables/$(1)_liberty_check.csv: $(CORNERS:%=build/lib/$(1)_%.lib) $(LIB_CELLS_$(1):%=build/tables/%.csv) | $(VENV)/ready
 	$(PYTHON) -m jetcml.char.libcheck $(1) --corners $(CORNERS) --lib-dir build/lib --out $$@
 
 $(foreach cell,$(LIB_CELLS_$(1)),$(eval $(call verilog_rule,$(cell),$(1))))

@@ -75,6 +75,9 @@ BAD_DESCRIPTIONS = {
     "unknown related":    ('related = "A", sense = "negative', 'related = "B", sense = "negative'),
     "unknown sense":      ('"negative_unate"', '"non_unate"'),
     "garbled toml":       ("library          =", "library          =="),
+    "state without A_N":  ("A = true,  A_N = false }", "A = true }"),
+    "state with a number": ("A = true,  A_N = false", "A = 1,  A_N = false"),
+    "state of a stranger": ("A = false, A_N = true ", "A = false, A_N = true, B = true "),
 }
 
 

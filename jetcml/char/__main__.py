@@ -52,7 +52,7 @@ def main(argv=None):
             subject, benches = cell.kit.name, cell.kit.benches
             shown = args.netlist or cell.kit.netlist
             netlist = cells.expand(shown)
-            others = shown_others = []
+            others, shown_others = [], []
             names = [figure.name for bench in benches for figure in bench.figures]
             corner_names = args.corners or list(cell.kit.corners)
             extra = {"area_um2": kit_area(cell.kit)}

@@ -86,6 +86,10 @@ def load_spec(cell, root="."):
     if not 0 < spec.output_threshold < 100:
         raise LibcharError(f"{where}: output_threshold {spec.output_threshold:g} is not a percentage")
     pins = {pin for pin, _ in inputs}
+    every = pins | {complement for _, complement in inputs}
+    for when, levels in states:
+        if set(levels) != every or not all(isinstance(level, bool) for level in levels.values()):
+            raise LibcharError(f"{where}: state {when} must set each input pin true or false")
     for output in outputs:
         if output.related not in pins:
             raise LibcharError(f"{where}: {output.name} is related to {output.related}, no input")

@@ -8,7 +8,8 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-from . import CharError, corner_header, current_run, load_corners, run_deck, select_corners
+from . import (CharError, corner_header, current_run, load_corners, read_table, run_deck,
+               select_corners)
 from . import crosscheck, libchar, liberty
 from .crosscheck import COLUMNS, PENDING, csv_line, describe, listed_misses, miss_key
 from .netlist import devices, spice_number
@@ -22,6 +23,7 @@ WINDOWS = {
     "hand_fall_ps":   (0.95, 1.05),
     "cin_ff":         (0.8, 1.7),      # oxide and Miller overlap capacitance of the input device
     "load_energy_fj": (0.85, 1.2),     # supply energy per extra load against C VDD^2
+    "idd_ua":         (0.75, 1.33),    # bench supply current, input held, against Liberty leakage
 }
 EPSILON_OX = 3.9 * 8.854e-12          # F/m, SiO2
 TOX_LV     = 2.2404e-9                # m, sg13_lv_nmos toxo of the kit's parameter file
@@ -221,8 +223,27 @@ def energy_row(corner, cell_arc, vdd):
                    (loads[-1] - loads[0]) * vdd ** 2 * 1000)
 
 
+def supply_row(corner, cell, table_path, vdd, when):
+    """The supply current of the cell's table, input held high, against its Liberty leakage.
+
+    The bench holds the input at the levels of a cml_buf driver, which swings
+    about 370 mV at ss, and the leakage run at the 300 mV of the Liberty. The pair of
+    cml2cmos runs near triode, so its current follows that overdrive, and the
+    two read 12% apart at ss.
+    """
+    columns, rows = read_table(table_path)
+    if "idd_ua" not in columns:
+        return []
+    if corner not in rows:
+        raise LibcheckError(f"table {table_path} has no row at {corner}")
+    leakage = next((item.value for item in cell.leakage if item.when == when), None)
+    if leakage is None:
+        raise LibcheckError(f"{cell.name} has no leakage state {when}")
+    return [compare(corner, "idd_ua", rows[corner]["idd_ua"], leakage * 1e-3 / vdd)]
+
+
 # ------------------------------------------------------------------ one cell at one corner
-def check_cell(spec, corner, library, netlist, cdl, workroot):
+def check_cell(spec, corner, library, netlist, cdl, workroot, table=None):
     cell = next((item for item in library.cells if item.name == spec.cell), None)
     if cell is None:
         raise LibcheckError(f"library {library.name} has no cell {spec.cell}")
@@ -260,6 +281,8 @@ def check_cell(spec, corner, library, netlist, cdl, workroot):
         found += differential_rows(corner.name, arc, columns, related.lower(), complement.lower(),
                                    positive, negative, corner.vdd, spec.output_threshold,
                                    offsets=corner.name in OFFSET_CORNERS)
+    if table is not None:
+        found += supply_row(corner.name, cell, table, corner.vdd, related)
     return rows + [replace(row, figure=f"{spec.cell}.{row.figure}") for row in found]
 
 
@@ -282,6 +305,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--work", default="build/char/libcheck")
     parser.add_argument("--pending", default=PENDING)
+    parser.add_argument("--tables", default="build/tables", help="folder of the cells' tables")
     args = parser.parse_args(argv)
 
     try:
@@ -296,8 +320,10 @@ def main(argv=None):
             for spec in specs:
                 netlist = Path(f"build/extracted/{spec.cell}.spice")
                 cdl = Path(f"cells/{spec.cell}/{spec.cell}.cdl")
-                rows += check_cell(spec, corner, library, netlist, cdl, args.work)
+                rows += check_cell(spec, corner, library, netlist, cdl, args.work,
+                                   Path(args.tables) / f"{spec.cell}.csv")
         sources += [f"build/extracted/{spec.cell}.spice" for spec in specs]
+        sources += [Path(args.tables) / f"{spec.cell}.csv" for spec in specs]
         write_report(args.out, sources, rows, run)
         listed = listed_misses(args.pending)
     except CharError as error:
