@@ -862,7 +862,8 @@ the 5 x 5 grid of input transition and load. The inputs are driven between
 VDD - 0.3 V and VDD, the pin and its complement mirrored, and both outputs of
 a pair carry the load of the grid point. The second estimates of
 jetcml/char/libcheck.py are listed below (tables/jetcml_liberty_check.csv and
-tables/cml2cmos_liberty_check.csv).
+tables/cml2cmos_liberty_check.csv, run 467de1b). Every row passes. The supply
+current reads 0.965 at tt and 0.881 at ss of its estimate.
 
 .. list-table::
    :header-rows: 1
@@ -889,6 +890,10 @@ tables/cml2cmos_liberty_check.csv).
    * - Supply energy of cml2cmos from the least to the largest load
      - the added load times VDD squared
      - 0.85 to 1.2
+   * - Supply current of cml2cmos, input held (table of the c2c bench)
+     - the Liberty leakage of state A over VDD, with the input at 300 mV of
+       swing against about 370 mV from the bench's cml_buf driver
+     - 0.75 to 1.33
 
 The internal energy of a CML output is negative, because the supply current
 of a CML cell barely moves while the energy that charges the load (C VDD^2)
