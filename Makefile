@@ -34,7 +34,7 @@ SLICE_VIEWS := build/gds/$(SLICE).gds build/lef/$(SLICE).lef
 SLICE_TABLE := build/tables/$(SLICE).csv
 SLICE_CHECK := build/tables/$(SLICE)_check.csv
 SLICE_SHEET := build/datasheets/$(SLICE).rst
-SLICE_SHEET_INPUTS := tables/$(SLICE).csv cells/$(SLICE)/$(SLICE).toml cells/$(SLICE)/$(SLICE).cdl \
+SLICE_SHEET_INPUTS := $(SLICE_TABLE) cells/$(SLICE)/$(SLICE).toml cells/$(SLICE)/$(SLICE).cdl \
   lef/$(SLICE).lef $(foreach cell,$(CELLS),lef/$(cell).lef cells/$(cell)/$(cell).cdl) template/jetcml.rb \
   $(CONFIG) signoff/jetcml.limits.toml jetcml/datasheet.py jetcml/templates/slice.rst \
   $(wildcard build/signoff/jetcml/report.json)
@@ -201,12 +201,10 @@ $(SLICE_CHECK): build/tables/$(SLICE).csv build/tables/cml_bias.csv $(NETLISTS) 
 	$(PYTHON) -m jetcml.char.crosscheck $(SLICE) --table $< --corners $(CORNERS) --out $@ \
 	  --bias-table build/tables/cml_bias.csv
 
-# The page takes the committed table and the last sign-off report, so that it
-# never starts a characterisation run. Under views it shows a new slice table
-# only at the next run, because the table is copied in after the page is made.
+# The page takes the table that the sign-off run's logs give, and that run's report.
 $(SLICE_SHEET): $(SLICE_SHEET_INPUTS) $(SIGNOFF_DONE) | $(VENV)/ready
 	@mkdir -p build/datasheets
-	$(PYTHON) -m jetcml.datasheet $(SLICE) --table tables/$(SLICE).csv --out $@
+	$(PYTHON) -m jetcml.datasheet $(SLICE) --table $(SLICE_TABLE) --out $@
 
 build/lef/jetcml_site.lef: jetcml/lef.py | $(VENV)/ready
 	$(PYTHON) -m jetcml.lef site --out $@

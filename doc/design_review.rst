@@ -924,13 +924,14 @@ order that builds it.
        crossings under the 3.5 ns holds and the supply tone of the study.
      - Project rows div_r_prbs_edges and div_p_prbs_edges (a hold case of
        one PRBS7 period, quiet and with a 40 mVpp tone, at tt and ss).
-     - Not built. Clock-drive work order.
+     - Built (section 11.4).
    * - T2
      - The slice clock edge estimated from the latch clock pins alone reads
        half of what is measured.
      - Second estimate of the slice clock edge from the capacitance of the
        whole clock net at the operating point.
-     - Not built. Clock-drive work order.
+     - Built. Rows clock_edge_r_ps and clock_edge_p_ps of the slice's check
+       table (section 11).
    * - T3
      - Liberty thresholds sit at mid-swing only for a 300 mV swing, and the
        re-simulation uses the same thresholds, so nothing fails.
@@ -952,3 +953,234 @@ order that builds it.
        order that brings CI within 35 min on 2 cores.
      - Built. ``make -j`` with the tables read from the sign-off run; CI took
        1753 s under ``taskset -c 0,1`` at run a147390 (doc/ci.rst).
+
+
+11 Clock buffers and latch sizes
+================================
+
+The slice now gives each divider a cml_buf of its own, both driven from the
+slice's one clock input, whose two pins are joined on Metal3 over the two
+buffers. With the latches as they were (run 1a061dc+, the working copy
+holding the two-buffer slice, sign-off run of the whole library), every row
+of the slice is met. The least tail margin at ss rises from 94.84 to
+109.1 mV (r slave), and the slice bench gives the following 10 to 90% edges
+of the differential clock at the latch pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Clock driver
+     - tt (ps)
+     - ss (ps)
+   * - One cml_buf on four latch clock pairs (architecture, section 3.2.2, schematic)
+     - 342
+     - 326
+   * - One cml_buf per divider, divider r (extracted)
+     - 215.4
+     - 218.9
+   * - One cml_buf per divider, divider p (extracted)
+     - 215.5
+     - 223.6
+
+The check of the slice compares each edge with 2.2 times the load resistance
+of the buffer (the kit's rppd of the drawn size at the corner) times the
+capacitance of the whole clock net at the operating point of the extracted
+slice: the gate, overlap and junction capacitances of every device terminal
+on the net and its extracted wiring, with wiring to the other phase counted
+twice. At tt that is 1714 ohm on 41.0 fF of latch clock gates, 4.1 fF of
+buffer drains and 4.5 fF of wiring, 187 ps for divider r, a ratio of 0.87
+to the bench.
+
+11.1 Wiring on Q
+----------------
+
+Side coupling between the full-height Metal1 strips that the kit's PCell
+draws on every drain and source made most of the wiring on Q. Trial
+extractions of the latch with groups of shapes taken out showed Q to TRACK
+(1.67 fF) and Q to HOLD (1.39 fF) almost entirely as strip to strip coupling,
+while the TRACK and HOLD runs on Metal2 added 0.1 to 0.3 fF. The latch
+generator now copies the track and regeneration devices into the cell and
+trims their strips. A drain keeps only its lowest contact, and a source only
+the contacts above its Via1 landing, so that the strips of Q and Q_N end below
+those of the sources. The silicided diffusion carries the finger current
+along the rest of the finger. Its resistance is not in the extracted netlist,
+which holds capacitance only, and is estimated at a few ohms in series with
+each output against a load of about 1.7 kohm. TRACK and HOLD move up by
+50 nm to meet the trimmed sources. The clock pairs, the tail and the loads
+are drawn as before. Lowering the gate combs away from the output bus saved
+0.06 fF in a trial and is blocked by Sal.d at the rppd loads, so the combs
+stay.
+
+The table below gives the extracted wiring on Q, summed over every
+capacitor of the net, and the device capacitance that the schematic puts on
+Q, taken at balance at ss from the drain and gate capacitances of the
+devices on Q (intrinsic, overlap and junction). The schematic figure is that
+of the 12/10/16 um cml_latch_r of run 1a061dc, the latch of section 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16
+
+   * - Latch
+     - Wiring on Q before (fF)
+     - Wiring on Q as built (fF)
+     - Devices on Q, schematic (fF)
+   * - cml_latch_r
+     - 5.60
+     - 2.75
+     - 23.8
+   * - cml_latch_p
+     - 6.39
+     - 3.63
+     - not taken
+
+With the capacitors on Q and Q_N deleted from a copy of the extracted
+cml_latch_r, the divider gave 105.4 ps and 4.270 GHz at ss, and with every
+wiring capacitor of the latch deleted 99.0 ps and 4.633 GHz (direct ngspice
+runs on copies of the sign-off deck, not sign-off figures). The wiring on Q
+now costs about 4.5 ps, and most of what remains between extraction and
+schematic lies on TRACK, HOLD, TAIL and the inputs.
+
+11.2 Latch sizes
+----------------
+
+Schematic probes at ss set the starting points. The tail margin of the latch
+depends on the track and clock widths only, and falls below 100 mV unless
+they are at least 12 and 14 um, or 14 and 12 um. A regeneration pair of 6 or 7 um lets
+cml_latch_r rest at its symmetric point even on the ideal clock, and one of
+8 um does so through the clock buffer when the divider starts 10 mV apart,
+while 9 um still divides from there. cml_latch_p needs a 12 um regeneration
+pair. Every attempt below was extracted and run with the divider bench, the
+margin bench and the slice bench at ss, on the working copy of 1a061dc that
+held the two-buffer slice (run 1a061dc+). Sizes are the track,
+regeneration and clock pairs in um, and the loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 10 12 12 18
+
+   * - Attempt
+     - Latch
+     - Clock to Q ss (ps)
+     - fmax ss (GHz)
+     - Latch margin ss (mV)
+     - Slice margin ss (mV)
+     - Note
+   * - as before
+     - cml_latch_r 12/10/16, full strips
+     - 114.0
+     - 3.785
+     - 105.2
+     - 109.1
+     - run 344a44c; slice run 1a061dc+
+   * - r1
+     - cml_latch_r 12/9/16, full strips
+     - 107.0
+     - 4.027
+     - 105.2
+     - 106.6
+     -
+   * - r2
+     - cml_latch_r 12/9/16, trimmed strips
+     - 103.2
+     - 4.148
+     - 105.2
+     - 106.0
+     - built
+   * - r3
+     - cml_latch_r 12/9/14, trimmed strips
+     - 102.4
+     - 4.148
+     - 101.2
+     - 100.9
+     - 0.9 mV of slice margin
+   * - as before
+     - cml_latch_p 12/12/16, PMOS 4 um in 8, full strips
+     - 110.6
+     - 2.453
+     - 110.3
+     - 109.1
+     - run 344a44c; slice run 1a061dc+
+   * - p1
+     - cml_latch_p 12/12/16, PMOS 4 um in 8, trimmed strips
+     - 106.5
+     - 2.574
+     - 110.3
+     - 106.0
+     - built
+   * - p2
+     - cml_latch_p 12/12/18, PMOS 4 um in 8, trimmed strips
+     - 108.5
+     - 2.574
+     - 114.7
+     - 100.9
+     - slower clock edge (249.6 ps)
+   * - p3
+     - cml_latch_p 12/12/16, PMOS 3 um in 6 with the replicas, trimmed strips
+     - 107.8
+     - 2.816
+     - 109.9
+     - 105.8
+     - replica swing 347.0 mV at ss
+
+The slice margin is the least of the slice, which the r slave sets in every
+attempt. Against the schematic at ss the built latches give the ratios below
+(schematic runs on the same working copy).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Latch
+     - Clock to Q, schematic / extracted (ps)
+     - Ratio
+     - fmax, schematic / extracted (GHz)
+     - Ratio
+   * - cml_latch_r
+     - 90.0 / 103.2
+     - 1.146
+     - 4.996 / 4.148
+     - 0.830
+   * - cml_latch_p
+     - 89.9 / 106.5
+     - 1.184
+     - 3.543 / 2.574
+     - 0.727
+
+div_r_fmax is met. The clock-to-Q rows stay unmet after three attempts each
+and stay pending with their records. At the unit current a clock-to-Q of
+60 ps is not reachable with this latch (architecture, section 3.2.2), and the
+drive-2 cells of the next release are the way to a faster divider.
+
+11.3 Why cml_latch_p is slow at ss
+----------------------------------
+
+A schematic probe at ss (cml_latch_p 12/12/16, PMOS loads 4 um in 8, the
+replica at 200 uA, VBP 0.165 V) found the loads deep in triode. At the data
+crossing each load carries 95 uA at a source-drain voltage of 0.098 V, against
+a saturation voltage of 0.41 V. The differential output resistance there is
+1.29 kohm, against 1.91 kohm for the rppd of cml_latch_r, and the node
+capacitance is 60 fF against 54 fF. The output pole is therefore faster than
+that of cml_latch_r (2.05 against 1.55 GHz), and the latch loses gain, not
+bandwidth, near the crossing, which is why it needs a 12 um regeneration pair
+where cml_latch_r manages with 9 um. At full current the conducting load sits
+at 0.286 V and its resistance rises to 3.17 kohm, so the low level settles
+through about 3.2 kohm and 60 fF, 190 ps against about 100 ps for the rppd.
+The divider's rate at ss is then set by the 200 mV swing rule and not by
+division: on the schematic it still divides at 4.875 GHz but swings 198.5 mV
+at 3.66 GHz. A narrower load needs VBP closer to VSS. With 3 um in 6 fingers
+VBP falls to 0.068 V at 200 uA and to about 0.01 V at 230 uA, and attempt p3
+shows the replica loop of cml_bias running out of range. Raising the replica
+target to 0.4 V gave 4.51 GHz at ss in the probe, which would change the
+swing design of the p divider and was not pursued here.
+
+11.4 Long hold
+--------------
+
+Each divider bench ends with a hold case: one PRBS7 period at 2 Gb/s through
+a cml_buf on a clean supply, quiet and with a 40 mVpp tone at 1 / 63.5 ns on
+the latch supplies. In schematic probes the sizes of section 11.2 gave no
+error, while cml_latch_r with an 8/6/8 um latch gave 187 (quiet) and 114
+(tone) extra or missing output crossings. The latches as built give none (project rows
+div_r_prbs_edges and div_p_prbs_edges, figures in the tables of each latch).

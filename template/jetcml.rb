@@ -116,9 +116,16 @@ module Jetcml
       @top.insert(RBA::CellInstArray.new(cell.cell_index, trans))
     end
 
-    def nmos(w, l, ng, x, y, mirror_about: nil)
+    # A flat device is copied into the top cell, so that its contacts and
+    # straps can be trimmed there.
+    def nmos(w, l, ng, x, y, mirror_about: nil, flat: false)
       cell = pcell("nmos", { "w" => w * 1e-6, "l" => l * 1e-6, "ng" => ng })
-      place(cell, RBA::Trans.new(dbu(x), dbu(y)), mirror_about: mirror_about)
+      instance = place(cell, RBA::Trans.new(dbu(x), dbu(y)), mirror_about: mirror_about)
+      return instance unless flat
+
+      instance.flatten
+      @flattened = true
+      nil
     end
 
     def pmos(w, l, ng, x, y, mirror_about: nil)
@@ -164,7 +171,22 @@ module Jetcml
       shapes.insert(kept)
     end
 
+    # top cell shapes on one layer that touch a box, lowest first
+    def shapes_in(layer, x1, y1, x2, y2)
+      found = []
+      area = RBA::Box.new(dbu(x1), dbu(y1), dbu(x2), dbu(y2))
+      @top.shapes(@layers[layer]).each_overlapping(area) { |shape| found << shape }
+      found.sort_by { |shape| shape.bbox.bottom }
+    end
+
+    def erase(layer, shape)
+      @top.shapes(@layers[layer]).erase(shape)
+    end
+
+    # Flat devices leave their PCell variants unused. They are dropped so that
+    # the GDS holds one top cell.
     def write(path)
+      @layout.cleanup if @flattened
       @layout.write(path)
     end
 

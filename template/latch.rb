@@ -62,8 +62,8 @@ module Jetcml
     PAD_Y       = 4.86     # gate contacts below the buses
     PAD_METAL   = [4.715, 5.005]
     PIN_WIDTH   = 0.32     # M1.d for a pad on its own
-    TRACK_Y     = 5.80     # Metal2 over the pair band, VBP strap edge at 6.57
-    HOLD_Y      = 6.21
+    TRACK_Y     = 5.85     # Metal2 over the pair band
+    HOLD_Y      = 6.26     # M2.b below the VBP strap at 6.57
     TAIL_Y      = 0.48     # pSD.j from the ptap strip
     TAIL_BUS    = [2.16, 2.42]
     TAIL_POLY   = [0.22, 0.35]     # Gat.d from the ptap strip
@@ -144,9 +144,49 @@ module Jetcml
 
     # ---------------------------------------------------------------- devices
     def devices(side)
-      [[@clock, @clock_x], [@track, @track_x], [@regeneration, @regeneration_x]].each do |device, x|
-        @cell.nmos(device.w, device.l, device.ng, x, PAIR_Y, mirror_about: side.mirror)
+      @cell.nmos(@clock.w, @clock.l, @clock.ng, @clock_x, PAIR_Y, mirror_about: side.mirror)
+      [[@track, @track_x, TRACK_Y], [@regeneration, @regeneration_x, HOLD_Y]].each do |device, x, landing|
+        @cell.nmos(device.w, device.l, device.ng, x, PAIR_Y, mirror_about: side.mirror, flat: true)
+
+        # the PCell pin shapes would stick out of the trimmed straps
+        left, right = side.xs(x, x + device.span)
+        @cell.shapes_in(:metal1_pin, left, PAIR_Y, right, PAIR_Y + device.finger).each do |pin|
+          @cell.erase(:metal1_pin, pin)
+        end
+
+        (0..device.ng).each do |k|
+          centre = side.at.call(device.region(x, k))
+          k.odd? ? drain_strip(device, centre) : source_strip(device, centre, landing - 0.145)
+        end
       end
+    end
+
+    # ---------------------------------------------------------------- strip contacts
+    # A drain keeps only its lowest contact and a source only the contacts
+    # above its Via1 landing, so that the Q and Q_N strips end below the
+    # source strips instead of running beside them. The silicided diffusion
+    # carries the finger current to the contacts that are left.
+    def strip_contacts(device, centre)
+      contacts = @cell.shapes_in(:cont, centre - 0.01, PAIR_Y, centre + 0.01, PAIR_Y + device.finger)
+      raise "no contacts in the strip at x = #{centre}" if contacts.empty?
+      contacts
+    end
+
+    def drain_strip(device, centre)
+      contacts = strip_contacts(device, centre)
+      contacts.drop(1).each { |contact| @cell.erase(:cont, contact) }
+      cut = contacts.first.dbbox.top + M1_OVER_CONT
+      @cell.clear(:metal1, centre - REGION / 2, cut, centre + REGION / 2, PAIR_Y + device.finger + 0.2)
+    end
+
+    def source_strip(device, centre, floor)
+      low, kept = strip_contacts(device, centre).partition do |contact|
+        contact.dbbox.bottom < floor - M1_OVER_CONT - 1e-6
+      end
+      raise "no source contact above y = #{floor}" if kept.empty?
+      low.each { |contact| @cell.erase(:cont, contact) }
+      cut = [floor, kept.first.dbbox.bottom - M1_OVER_CONT].min
+      @cell.clear(:metal1, centre - REGION / 2, PAIR_Y - 0.15, centre + REGION / 2, cut)
     end
 
     # ---------------------------------------------------------------- drains and output bus

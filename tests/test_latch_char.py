@@ -13,6 +13,7 @@ import pytest
 from jetcml import cells, char
 from jetcml.char import CharError
 from jetcml.char import __main__ as command
+from jetcml.char import hold
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "jetcml.limits.toml"
@@ -175,7 +176,7 @@ def test_latch_files_hold_their_signoff_rows():
                                                        "p_tail_margin_mv"])]:
         entry = cells.load(cell, ROOT)
         assert entry.signoff_bench == bench
-        assert set(DIVIDER + own) == {figure.name for figure in entry.figures}
+        assert set(DIVIDER + hold.FIGURES + own) == {figure.name for figure in entry.figures}
         assert all((ROOT / item.deck).is_file() for item in entry.benches)
 
 

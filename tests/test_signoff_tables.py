@@ -113,6 +113,38 @@ def test_figures_are_read_from_a_command_log(tmp_path):
     assert found == {"itail_ua": 170.2}
 
 
+def test_figures_of_a_post_script_are_read_with_its_deck(tmp_path):
+    write_log(tmp_path, "div_r", "tt", "swing_mv = 402.8\n")
+    write_log(tmp_path, "div_r", "tt", "prbs_edge_error = 0\nprbs_edge_error = 1\n"
+              "prbs_edge_error_quiet = 0\nprbs_edge_error_tone = 1\n", log="post.log")
+    found = signoff_figures(tmp_path, "div_r", TT, bench("benches/div_r.sp", "swing_mv",
+                                                        "prbs_edge_error_quiet",
+                                                        "prbs_edge_error_tone"))
+    assert found == {"swing_mv": 402.8, "prbs_edge_error_quiet": 0, "prbs_edge_error_tone": 1}
+
+
+def test_missing_post_log_fails(tmp_path):
+    write_log(tmp_path, "div_r", "tt", "swing_mv = 402.8\n")
+    with pytest.raises(CharError, match="prbs_edge_error_quiet is missing"):
+        signoff_figures(tmp_path, "div_r", TT, bench("benches/div_r.sp", "swing_mv",
+                                                    "prbs_edge_error_quiet"))
+
+
+def test_garbled_post_log_fails(tmp_path):
+    write_log(tmp_path, "div_r", "tt", "swing_mv = 402.8\n")
+    write_log(tmp_path, "div_r", "tt", "prbs_edge_error_quiet = none\n", log="post.log")
+    with pytest.raises(CharError, match="garbled"):
+        signoff_figures(tmp_path, "div_r", TT, bench("benches/div_r.sp", "swing_mv",
+                                                    "prbs_edge_error_quiet"))
+
+
+def test_figure_in_both_deck_and_post_log_fails(tmp_path):
+    write_log(tmp_path, "div_r", "tt", "swing_mv = 402.8\n")
+    write_log(tmp_path, "div_r", "tt", "swing_mv = 402.8\n", log="post.log")
+    with pytest.raises(CharError, match="printed twice"):
+        signoff_figures(tmp_path, "div_r", TT, bench("benches/div_r.sp", "swing_mv"))
+
+
 def test_missing_bench_log_fails(tmp_path):
     with pytest.raises(CharError, match="0 logs"):
         signoff_figures(tmp_path, "buf", TT, bench("benches/buf.sp", "swing_mv"))

@@ -24,12 +24,13 @@ RUN = "abc1234"
 ROW = [
     ("XTAPL", "cml_tap",     0.0,    7.68),
     ("XBIAS", "cml_bias",    7.68,   147.36),
-    ("XCLK",  "cml_buf",     155.04, 24.48),
-    ("XRM",   "cml_latch_r", 179.52, 32.64),
-    ("XRS",   "cml_latch_r", 212.16, 32.64),
-    ("XPM",   "cml_latch_p", 244.8,  32.64),
-    ("XPS",   "cml_latch_p", 277.44, 32.64),
-    ("XTAPR", "cml_tap",     310.08, 7.68),
+    ("XRM",   "cml_latch_r", 155.04, 30.24),
+    ("XRS",   "cml_latch_r", 185.28, 30.24),
+    ("XCLKR", "cml_buf",     215.52, 24.48),
+    ("XCLKP", "cml_buf",     240.0,  24.48),
+    ("XPM",   "cml_latch_p", 264.48, 32.64),
+    ("XPS",   "cml_latch_p", 297.12, 32.64),
+    ("XTAPR", "cml_tap",     329.76, 7.68),
 ]
 RAILS = [("VSS", 0.0, 0.44), ("VBN", 0.84, 0.30), ("VDD", 3.78, 0.44), ("VBP", 6.72, 0.30),
          ("VSS", 7.56, 0.44)]
@@ -89,7 +90,7 @@ def test_floorplan_follows_the_schematic_order(tree):
     plan = datasheet.floorplan(SLICE, tree)
     found = [(place.instance, place.cell, place.x, place.width) for place in plan.placements]
     assert found == ROW
-    assert (plan.width, plan.height) == (317.76, 7.56)
+    assert (plan.width, plan.height) == (337.44, 7.56)
     assert plan.rails == tuple(RAILS)
 
 
@@ -101,8 +102,9 @@ def test_floorplan_takes_a_new_order_from_the_schematic(tree):
     edit(cdl, "XTAPR", clock + "\nXTAPR")
     plan = datasheet.floorplan(SLICE, tree)
     assert [place.instance for place in plan.placements] == [
-        "XTAPL", "XBIAS", "XRM", "XRS", "XPM", "XPS", "XCLK", "XTAPR"]
-    assert [place.x for place in plan.placements][2:7] == [155.04, 187.68, 220.32, 252.96, 285.6]
+        "XTAPL", "XBIAS", "XRM", "XRS", "XCLKP", "XPM", "XPS", "XCLKR", "XTAPR"]
+    assert [place.x for place in plan.placements][2:8] == [155.04, 185.28, 215.52, 240.0, 272.64,
+                                                           305.28]
 
 
 def test_rails_follow_the_row_template(tree):
@@ -130,8 +132,8 @@ def test_cell_abstract_without_size_fails(tree):
 
 
 @pytest.mark.parametrize("cell, old, new, total", [
-    (SLICE, "SIZE 317.76 BY", "SIZE 318.24 BY", "317.76"),
-    ("cml_tap", "SIZE 7.68 BY", "SIZE 8.16 BY", "318.72"),
+    (SLICE, "SIZE 337.44 BY", "SIZE 337.92 BY", "337.44"),
+    ("cml_tap", "SIZE 7.68 BY", "SIZE 8.16 BY", "338.4"),
 ])
 def test_widths_that_miss_the_slice_width_fail(tree, cell, old, new, total):
     edit(tree / "lef" / f"{cell}.lef", old, new)

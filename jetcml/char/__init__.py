@@ -336,14 +336,20 @@ def log_figures(log, bench):
 
 
 def run_bench(corner, netlist, bench, workdir, others=()):
-    """Figures of one bench at one corner; a supply bench's come from its waveform."""
-    from . import supply
+    """Figures of one bench at one corner; a supply bench's come from its waveform.
+
+    A divider bench's hold figures are counted in the records that its deck
+    leaves, as the post of its sign-off bench does.
+    """
+    from . import hold, supply
 
     workdir = Path(workdir)
     if getattr(bench, "runner", None) is not None:
         return RUNNERS[bench.runner](corner, netlist, workdir, others)
     log = run_deck(deck_text(corner, netlist, bench.deck, others=others), workdir)
     if bench.supply is None:
+        if any(name in hold.FIGURES for name in bench.names):
+            log += "\n" + hold.post_text(hold.figures(workdir))
         return log_figures(log, bench)
     window = parse_figures(log, supply.WINDOW)
     times, values = supply.read_waveform(workdir / bench.supply)
@@ -392,13 +398,20 @@ def signoff_name(bench, names, corner=None):
 
 
 def signoff_figures(run_dir, name, corner, bench):
-    """Figures of a bench at a corner from the log that signoff's spec run left."""
+    """Figures of a bench at a corner from the logs that signoff's spec run left.
+
+    A post script of the bench prints into post.log beside run.log, and its
+    figures are read with those of the deck.
+    """
     folder = Path(run_dir) / "spec" / name / corner.name
     logs = [folder / log for log in ("run.log", "command.log") if (folder / log).is_file()]
     if len(logs) != 1:
         raise CharError(f"sign-off run {run_dir} holds {len(logs)} logs of bench {name} at "
                         f"{corner.name}, not one")
-    return log_figures(logs[0].read_text(errors="replace"), bench)
+    text = logs[0].read_text(errors="replace")
+    if (folder / "post.log").is_file():
+        text += "\n" + (folder / "post.log").read_text(errors="replace")
+    return log_figures(text, bench)
 
 
 def characterise(netlist, benches, corners, workroot, workers=None, others=(), signoff=None):

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from . import CharError, bench_deck, parse_figures, run_deck, signoff_command
 from .netlist import subckt
+from .supply import read_columns
 
 DECK    = "benches/slice.sp"
 CELL    = "jetcml_slice"
@@ -18,10 +19,15 @@ NMOS    = "sg13_lv_nmos"
 TEMPLATE = "template/jetcml.rb"
 
 # tails of the slice's CML cells, by the instance whose input crosses
-TAILS = {"xclk_tail": "cml_buf", "xrm_tail": "r master", "xrs_tail": "r slave",
-         "xpm_tail": "p master", "xps_tail": "p slave"}
-PRINTED = ["swing_r_mv", "swing_p_mv", "supply_ua", "bias_ua", "buf_ua", "divider_r_ua",
-           "divider_p_ua", "vbn_v", "vbp_v"] + [f"vds_{tail}" for tail in TAILS]
+TAILS = {"xclkr_tail": "r clock buffer", "xclkp_tail": "p clock buffer", "xrm_tail": "r master",
+         "xrs_tail": "r slave", "xpm_tail": "p master", "xps_tail": "p slave"}
+# differential clock at the latch pins of each divider, and its settled levels
+CLOCKS = {"r": "clock_r", "p": "clock_p"}
+CLOCK_FILE = "clock.txt"
+CLOCK_WINDOW_S = (6e-9, 10e-9)
+PRINTED = (["swing_r_mv", "swing_p_mv", "supply_ua", "bias_ua", "buf_ua", "buf_r_ua", "buf_p_ua",
+            "divider_r_ua", "divider_p_ua", "vbn_v", "vbp_v"] + [f"vds_{tail}" for tail in TAILS]
+           + [f"clock_{name}_{level}_v" for name in CLOCKS for level in ("high", "low")])
 CROSSING = re.compile(r"^\s*crossing\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
@@ -63,6 +69,72 @@ def least(found):
         raise SliceError("no margin to choose from")
     tail = min(found, key=lambda name: found[name])
     return found[tail], tail
+
+
+# ------------------------------------------------------------------ clock edges
+def crossing(times, values, index, level):
+    """Time at which the segment ending at index crosses level."""
+    t0, t1 = times[index - 1], times[index]
+    v0, v1 = values[index - 1], values[index]
+    return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+
+
+def clock_edges(times, values, low, high, start, stop):
+    """Mean 10 to 90% rise and fall times of the edges that pass 50% within [start, stop).
+
+    Each edge is timed from its last 10% (or 90%) crossing before the 50%
+    crossing to its first 90% (or 10%) crossing after it, on the settled levels
+    low and high. An edge that turns back across 50% or leaves the record
+    before it reaches the far level fails.
+    """
+    if not high > low:
+        raise SliceError(f"clock levels {low:g} to {high:g} V do not rise")
+    span = high - low
+    middle = low + 0.5 * span
+    found = {"rise": [], "fall": []}
+    for index in range(1, len(times)):
+        before, after = values[index - 1] - middle, values[index] - middle
+        if (before < 0) == (after < 0):
+            continue
+        at = crossing(times, values, index, middle)
+        if not start <= at < stop:
+            continue
+        sense = 1.0 if after >= 0 else -1.0
+        near = middle - sense * 0.4 * span
+        far = middle + sense * 0.4 * span
+        back = index - 1
+        while back > 0 and sense * (values[back] - near) > 0:
+            back -= 1
+        if sense * (values[back] - near) > 0:
+            raise SliceError(f"the clock edge at {at:.4g} s starts before the record")
+        began = crossing(times, values, back + 1, near)
+        ahead = index
+        while ahead < len(times) and sense * (values[ahead] - far) < 0:
+            if sense * (values[ahead] - middle) < 0:
+                raise SliceError(f"the clock edge at {at:.4g} s turns back before 90%")
+            ahead += 1
+        if ahead == len(times):
+            raise SliceError(f"the clock edge at {at:.4g} s never reaches 90%")
+        ended = crossing(times, values, ahead, far)
+        found["rise" if sense > 0 else "fall"].append(ended - began)
+    for kind, times_ in found.items():
+        if not times_:
+            raise SliceError(f"no {kind} of the clock between {start:g} and {stop:g} s")
+    return {kind: sum(times_) / len(times_) for kind, times_ in found.items()}
+
+
+def clock_figures(path, levels, window=CLOCK_WINDOW_S):
+    """Rise, fall and slower edge of each divider's clock, and the slowest of all, in ps."""
+    times, columns = read_columns(path, list(CLOCKS.values()), SliceError)
+    found = {}
+    for name, column in CLOCKS.items():
+        low, high = levels[name]
+        edges = clock_edges(times, columns[column], low, high, *window)
+        found[f"clock_rise_{name}_ps"] = edges["rise"] * 1e12
+        found[f"clock_fall_{name}_ps"] = edges["fall"] * 1e12
+        found[f"clock_edge_{name}_ps"] = max(edges.values()) * 1e12
+    found["clock_edge_ps"] = max(found[f"clock_edge_{name}_ps"] for name in CLOCKS)
+    return found
 
 
 def vdss_deck(header, points, template=TEMPLATE):
@@ -107,9 +179,11 @@ def probe_netlist(text, cell=CELL):
 
 
 # ------------------------------------------------------------------ runs
-def figures(log, vdss):
-    """Figures from the slice log and the vdss of each tail at its crossing."""
+def figures(log, vdss, clock_path):
+    """Figures from the slice log, the vdss of each tail at its crossing and the clock record."""
     found = parse_figures(log, PRINTED)
+    levels = {name: (found[f"clock_{name}_low_v"], found[f"clock_{name}_high_v"]) for name in CLOCKS}
+    found.update(clock_figures(clock_path, levels))
     points = crossings(log)
     tails = {tail: (points[tail][1] - vdss[tail]) * 1e3 for tail in TAILS}
     found["tail_margin_mv"], tail = least(tails)
@@ -135,7 +209,7 @@ def run_slice(header, netlist, workdir, loads=LOADS, root="."):
     points = {tail: (vgs, vds) for tail, (_, vds, vgs) in crossings(log).items()}
     vdss_log = run_deck(vdss_deck(header, points), workdir / "vdss")
     vdss = parse_figures(vdss_log, [f"vdss_{tail}" for tail in TAILS])
-    return figures(log, {tail: vdss[f"vdss_{tail}"] for tail in TAILS})
+    return figures(log, {tail: vdss[f"vdss_{tail}"] for tail in TAILS}, workdir / "run" / CLOCK_FILE)
 
 
 # ------------------------------------------------------------------ sign-off command

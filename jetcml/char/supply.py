@@ -19,34 +19,43 @@ class SupplyError(CharError):
 # ------------------------------------------------------------------ reader
 def read_waveform(path, column=COLUMN):
     """Time and current columns of a wrdata file written with wr_vecnames."""
+    times, columns = read_columns(path, [column])
+    return times, columns[column]
+
+
+def read_columns(path, wanted, error=SupplyError):
+    """Time and the named columns of a wrdata file written with wr_vecnames."""
     path = Path(path)
     if not path.is_file():
-        raise SupplyError(f"waveform {path} is missing")
+        raise error(f"waveform {path} is missing")
     lines = path.read_text().splitlines()
     if not lines:
-        raise SupplyError(f"waveform {path} is empty")
+        raise error(f"waveform {path} is empty")
     names = lines[0].split()
-    if len(names) < 2 or names[0] != "time" or column not in names[1:]:
-        raise SupplyError(f"waveform {path} has no time and {column} columns: {lines[0].strip()!r}")
-    index = names.index(column)
-    times, values = [], []
+    missing = [column for column in wanted if column not in names[1:]]
+    if len(names) < 2 or names[0] != "time" or missing:
+        raise error(f"waveform {path} has no time and {', '.join(wanted)} columns: "
+                    f"{lines[0].strip()!r}")
+    indexes = [names.index(column) for column in wanted]
+    times, values = [], [[] for _ in wanted]
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
         if len(words) != len(names):
-            raise SupplyError(f"waveform {path} line {number} is garbled: {line.strip()!r}")
+            raise error(f"waveform {path} line {number} is garbled: {line.strip()!r}")
         try:
-            time, value = float(words[0]), float(words[index])
+            point = [float(words[0])] + [float(words[index]) for index in indexes]
         except ValueError:
-            raise SupplyError(f"waveform {path} line {number} is garbled: {line.strip()!r}") from None
-        if not (math.isfinite(time) and math.isfinite(value)):
-            raise SupplyError(f"waveform {path} line {number} is not finite: {line.strip()!r}")
-        if times and time <= times[-1]:
-            raise SupplyError(f"waveform {path} line {number} goes back in time")
-        times.append(time)
-        values.append(value)
+            raise error(f"waveform {path} line {number} is garbled: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in point):
+            raise error(f"waveform {path} line {number} is not finite: {line.strip()!r}")
+        if times and point[0] <= times[-1]:
+            raise error(f"waveform {path} line {number} goes back in time")
+        times.append(point[0])
+        for column, value in zip(values, point[1:]):
+            column.append(value)
     if len(times) < 2:
-        raise SupplyError(f"waveform {path} holds fewer than two points")
-    return times, values
+        raise error(f"waveform {path} holds fewer than two points")
+    return times, dict(zip(wanted, values))
 
 
 # ------------------------------------------------------------------ window
