@@ -454,7 +454,9 @@ def spec_rows(entry, limits_path, data, report_path, config_path=None):
         if bench_name != bench:
             continue
         name = spec["name"]
-        if figure not in labels:
+        # A figure that the bench prints once for each case is held in the
+        # table as one figure a case, named FIGURE_CASE.
+        if figure not in labels and not any(label.startswith(f"{figure}_") for label in labels):
             raise DatasheetError(f"spec row {name} has the unknown figure {spec['figure']}")
         if "min" not in spec and "max" not in spec:
             raise DatasheetError(f"spec row {name} has no limit")

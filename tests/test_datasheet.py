@@ -802,6 +802,30 @@ def test_signoff_bench_without_rows_fails(tmp_path):
         datasheet.spec_rows(tap_entry(), limits, {"figures": {}}, "report.json", config)
 
 
+def case_entry(*names):
+    figures = [types.SimpleNamespace(name=name) for name in names]
+    return types.SimpleNamespace(signoff_bench="div_r", figures=figures)
+
+
+@pytest.mark.parametrize("names, known", [
+    (("prbs_edge_error_quiet", "prbs_edge_error_tone"), True),
+    (("prbs_edge_error",), True),
+    (("prbs_edge_errors",), False),
+    (("prbs_edge",), False),
+])
+def test_row_figure_held_once_a_case_is_known(tmp_path, names, known):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('kit = "ihp-sg13g2"\n[[spec]]\nname = "div_r_prbs_edges"\n'
+                      'figure = "div_r.prbs_edge_error"\nmax = 0\n')
+    data = {"figures": {"spec.div_r_prbs_edges": 0}}
+    if known:
+        rows = datasheet.spec_rows(case_entry(*names), limits, data, "report.json")
+        assert [row["name"] for row in rows] == ["div_r_prbs_edges"]
+    else:
+        with pytest.raises(DatasheetError, match="unknown figure div_r.prbs_edge_error"):
+            datasheet.spec_rows(case_entry(*names), limits, data, "report.json")
+
+
 def test_cell_without_outputs_shows_the_logic_note():
     data = {"checks": {check: {"items": [{"name": "cml_tap", "status": "pass", "text": ""}]}
                        for check in datasheet.CELL_CHECKS + datasheet.LIBRARY_CHECKS}}

@@ -130,19 +130,14 @@ def test_missing_post_log_fails(tmp_path):
                                                     "prbs_edge_error_quiet"))
 
 
-def test_garbled_post_log_fails(tmp_path):
+@pytest.mark.parametrize("post, problem", [("prbs_edge_error_quiet = none\n", "garbled"),
+                                           ("swing_mv = 402.8\n", "printed twice")])
+def test_garbled_or_repeated_post_log_fails(tmp_path, post, problem):
     write_log(tmp_path, "div_r", "tt", "swing_mv = 402.8\n")
-    write_log(tmp_path, "div_r", "tt", "prbs_edge_error_quiet = none\n", log="post.log")
-    with pytest.raises(CharError, match="garbled"):
+    write_log(tmp_path, "div_r", "tt", post, log="post.log")
+    with pytest.raises(CharError, match=problem):
         signoff_figures(tmp_path, "div_r", TT, bench("benches/div_r.sp", "swing_mv",
                                                     "prbs_edge_error_quiet"))
-
-
-def test_figure_in_both_deck_and_post_log_fails(tmp_path):
-    write_log(tmp_path, "div_r", "tt", "swing_mv = 402.8\n")
-    write_log(tmp_path, "div_r", "tt", "swing_mv = 402.8\n", log="post.log")
-    with pytest.raises(CharError, match="printed twice"):
-        signoff_figures(tmp_path, "div_r", TT, bench("benches/div_r.sp", "swing_mv"))
 
 
 def test_missing_bench_log_fails(tmp_path):
