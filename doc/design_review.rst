@@ -962,9 +962,11 @@ The slice now gives each divider a cml_buf of its own, both driven from the
 slice's one clock input, whose two pins are joined on Metal3 over the two
 buffers. With the latches as they were (run 1a061dc+, the working copy
 holding the two-buffer slice, sign-off run of the whole library), every row
-of the slice is met. The least tail margin at ss rises from 94.84 to
-109.1 mV (r slave), and the slice bench gives the following 10 to 90% edges
-of the differential clock at the latch pins.
+of the slice is met, and the least tail margin at ss rises from 94.84 to
+109.1 mV (r slave). With the latches as built (tables/jetcml_slice.csv, run
+9d9256c) it is 106.0 mV, and the slice bench gives the following 10 to 90%
+edges of the differential clock at the latch pins, the slower of rise and
+fall.
 
 .. list-table::
    :header-rows: 1
@@ -977,20 +979,21 @@ of the differential clock at the latch pins.
      - 342
      - 326
    * - One cml_buf per divider, divider r (extracted)
-     - 215.4
-     - 218.9
+     - 221.5
+     - 224.9
    * - One cml_buf per divider, divider p (extracted)
-     - 215.5
-     - 223.6
+     - 216.6
+     - 224.3
 
 The check of the slice compares each edge with 2.2 times the load resistance
 of the buffer (the kit's rppd of the drawn size at the corner) times the
 capacitance of the whole clock net at the operating point of the extracted
 slice: the gate, overlap and junction capacitances of every device terminal
 on the net and its extracted wiring, with wiring to the other phase counted
-twice. At tt that is 1714 ohm on 41.0 fF of latch clock gates, 4.1 fF of
-buffer drains and 4.5 fF of wiring, 187 ps for divider r, a ratio of 0.87
-to the bench.
+twice. For divider r at tt that is 187.3 ps, 0.85 of the bench
+(tables/jetcml_slice_check.csv, run 9d9256c), from 1714 ohm on 41.0 fF of
+latch clock gates, 4.1 fF of buffer drains and 4.5 fF of wiring (a probe of
+the same check on run 1a061dc+). All four ratios lie between 0.84 and 0.89.
 
 11.1 Wiring on Q
 ----------------

@@ -172,23 +172,28 @@ def test_block_page_shows_the_floorplan(tree):
     rows = table_rows(text)
     assert rows[0] == ["Instance", "Cell", "x (um)", "Width (um)", "Sites"]
     assert [row[:2] for row in rows[1:]] == [[f"``{name}``", cell] for name, cell, _, _ in ROW]
-    assert rows[3][2:] == ["155.04", "24.48", "51"]
-    assert "holds 662 sites of 0.48 um" in text
+    assert rows[3][2:] == ["155.04", "30.24", "63"]
+    assert rows[5][2:] == ["215.52", "24.48", "51"]
+    assert "holds 703 sites of 0.48 um" in text
 
 
 def test_block_page_groups_the_pins(tree):
     text = section(render(tree), "3 Pins")
     groups = table_rows(text)
     assert groups[0] == ["Instance", "Cell", "Inputs", "Outputs", "Cell pins"]
-    assert groups[1] == ["``XCLK``", "cml_buf", "``CLK`` ``CLK_N``", "``CK`` ``CK_N``",
-                         "A, A_N, Y, Y_N"]
-    for row, prefix in zip(groups[2:], ["RM", "RS", "PM", "PS"]):
-        assert row[2] == " ".join(f"``{prefix}_{pin}``" for pin in ["D", "D_N", "CK", "CK_N"])
-        assert row[3] == f"``{prefix}_Q`` ``{prefix}_Q_N``"
-        assert row[4] == "D, D_N, CK, CK_N, Q, Q_N"
-    assert len(groups) == 6
-    shared = table_rows(text[text.index("shared by the cells"):])
-    assert [row[0] for row in shared[1:]] == ["``VBN``", "``VBP``", "``VDD``", "``VSS``"]
+    latch = lambda prefix: [" ".join(f"``{prefix}_{pin}``" for pin in ["D", "D_N", "CK", "CK_N"]),
+                            f"``{prefix}_Q`` ``{prefix}_Q_N``", "D, D_N, CK, CK_N, Q, Q_N"]
+    clock = lambda side: ["", f"``CK{side}`` ``CK{side}_N``", "Y, Y_N"]
+    assert [row[0] for row in groups[1:]] == ["``XRM``", "``XRS``", "``XCLKR``", "``XCLKP``",
+                                              "``XPM``", "``XPS``"]
+    assert [row[2:] for row in groups[1:]] == [latch("RM"), latch("RS"), clock("R"), clock("P"),
+                                               latch("PM"), latch("PS")]
+    assert groups[3][1] == "cml_buf"
+    assert len(groups) == 7
+    # both clock buffers take the one clock input
+    shared = table_rows(text[text.index("reach more than one cell"):])
+    assert [row[0] for row in shared[1:]] == ["``CLK``", "``CLK_N``", "``VBN``", "``VBP``",
+                                              "``VDD``", "``VSS``"]
 
 
 def test_block_page_gives_spec_and_signoff(tree):
