@@ -33,6 +33,24 @@ def test_deck_without_a_search_line_fails(line):
         check.single_step(BENCH.replace(line, ""), 4.5)
 
 
+@pytest.mark.parametrize("deck", ["div_r.sp", "div_p.sp"])
+def test_fmax_runs_leave_out_the_hold_case(deck):
+    text = check.without_hold((ROOT / "benches" / deck).read_text())
+    assert "tran 20p 69n" not in text and "wrdata hold_" not in text
+    assert "tran 0.5p 10n" in text and "repeat 8" in text
+    assert text.rstrip().endswith(".end") and text.count(".endc") == 1
+
+
+@pytest.mark.parametrize("change, problem", [
+    (lambda text: text.replace(check.HOLD_CASE, ""), "0 hold cases"),
+    (lambda text: text + "\n" + check.HOLD_CASE + "\n", "2 hold cases"),
+    (lambda text: text[:text.index(check.HOLD_CASE) + len(check.HOLD_CASE)], "no .endc"),
+])
+def test_deck_with_a_garbled_hold_case_fails(change, problem):
+    with pytest.raises(CharError, match=problem):
+        check.without_hold(change(BENCH))
+
+
 def test_deck_with_a_search_line_twice_fails():
     with pytest.raises(CharError, match="not one"):
         check.single_step(BENCH + "\nrepeat 8\n", 4.5)

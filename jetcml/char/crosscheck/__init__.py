@@ -17,8 +17,8 @@ from .buffer import (CELLS, CHECK_FIGURES, DUT, FFT_POINTS, PAIR_GATE, RC_DELAY,
 from .common import (FINE_STEP, FINE_SUFFIX, FINE_WINDOWS, LIMITS, LOAD_MODEL, LOAD_TEST_V,
                      MOS_MODEL, TEMPLATE, WINDOWS, WORK, CheckError, Row, compare, load_deck,
                      matches_corner, op_deck, size, table_rows, unit_deck)
-from .latch import (BUFFER, FMAX_ABOVE, LATCH_WINDOWS, LATCHES, SEARCH_LINES, divider_step,
-                    fmax_rows, latch_check, latch_corner, single_step)
+from .latch import (BUFFER, FMAX_ABOVE, HOLD_CASE, LATCH_WINDOWS, LATCHES, SEARCH_LINES,
+                    divider_step, fmax_rows, latch_check, latch_corner, single_step, without_hold)
 from .report import (COLUMNS, PENDING, bound, csv_line, describe, kept_lines, listed_misses,
                      miss_key, write_report)
 from .slice import (CLOCK_NETS, MARGIN_BENCHES, SLICE, SLICE_BIAS, SLICE_CURRENT, SLICE_TAILS,

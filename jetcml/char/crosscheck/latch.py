@@ -22,6 +22,7 @@ LATCHES      = {"cml_latch_r": "benches/div_r.sp", "cml_latch_p": "benches/div_p
 BUFFER       = "cml_buf"
 FMAX_ABOVE   = 1.25
 SEARCH_LINES = ("set flo = 1e9", "set fhi = 32e9", "repeat 8")
+HOLD_CASE    = "* hold case, one PRBS7 period through the clock buffer"
 
 
 # ------------------------------------------------------------------ divider
@@ -33,6 +34,17 @@ def single_step(text, frequency_ghz):
             raise CheckError(f"the divider deck holds {text.count(line)} lines {line!r}, not one")
         text = text.replace(line, new)
     return text
+
+
+def without_hold(text):
+    """The divider deck without its PRBS7 hold case, which the fmax runs do not need."""
+    if text.count(HOLD_CASE) != 1:
+        raise CheckError(f"the divider deck holds {text.count(HOLD_CASE)} hold cases, not one")
+    start = text.index(HOLD_CASE)
+    end = text.find(".endc", start)
+    if end < 0:
+        raise CheckError("the hold case of the divider deck runs to no .endc")
+    return text[:start] + text[end:]
 
 
 def divider_step(log, frequency_ghz):
@@ -61,7 +73,7 @@ def fmax_rows(corner, table_ghz, at_step, above_step, threshold=TOGGLE_SWING_MV)
 # ------------------------------------------------------------------ one corner
 def latch_corner(cell, corner, row, buffer_row, netlist, others, workroot):
     work = Path(workroot) / cell / corner.name
-    text = deck_text(corner, netlist, LATCHES[cell], others=others)
+    text = without_hold(deck_text(corner, netlist, LATCHES[cell], others=others))
     steps = []
     for name, frequency in (("at", row["fmax_ghz"]), ("above", FMAX_ABOVE * row["fmax_ghz"])):
         log = run_deck(single_step(text, frequency), work / f"fmax_{name}")
