@@ -80,14 +80,36 @@ signoff reported as 994, 739 and 367 s on 2 cores and 336, 198 and 58 s on 8.
 Its checks overlap, so these figures do not add up to the run's time.
 
 A whole ``bash .ci/run`` on a fresh clone with an empty HOME took 1753 s
-under ``taskset -c 0,1`` at run a147390.
+under ``taskset -c 0,1`` at run a147390. The table below gives that time for
+later runs, with a second clone run beside it under ``taskset -c 2-7`` on the
+other 6 cores of the machine. The divider benches gained their PRBS7 hold
+case and the slice its second clock buffer at run 404223f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25
+
+   * - Run
+     - 2 cores (s)
+     - 6 cores (s)
+   * - b49545b
+     - 2694
+     - 1176
+   * - 1bc5e68
+     - 2296
+     - 1134
+
+At run 1bc5e68 the fmax runs of the latch check leave out the hold case,
+which they had run four more times a latch at b49545b.
 
 
 3 Budget
 ========
 
 The budget of the architecture is given below beside the measured time on 2
-cores. The supply study and the routed block are not built yet.
+cores. The supply study and the routed block are not built yet. The first part
+has run 3.3 min over its 35 min since the hold case and the second clock buffer
+of the slice came in at run 404223f. That miss is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -99,13 +121,15 @@ cores. The supply study and the routed block are not built yet.
    * - Set-up, layouts, LEF, extraction, tables and Liberty at tt and ss,
        signoff run, pytest
      - 35 min
-     - 29.2 min (run a147390)
+     - 38.3 min (run 1bc5e68)
    * - Supply study, tt and ss, one ngspice session each, side by side
      - 20 min
-     - not built
+     - not built; in a trial of benches/supply.sp before its commit (run
+       9d9256c+), 2 of the 15 runs of a corner took 4.6 min each on one core
+       at tt
    * - Routed block
      - 5 min
      - not built
    * - Total
      - 60 min
-     - 29.2 min
+     - 38.3 min
