@@ -10,8 +10,9 @@ from .. import (bench_deck, corner_header, deck_text, load_corners, parse_figure
                 select_corners)
 from ..netlist import devices, elements, spice_number, subckt
 from .bias import BIAS, BIAS_TABLE
+from .buffer import load_size
 from .common import (LIMITS, LOAD_TEST_V, WORK, CheckError, compare, load_deck, matches_corner,
-                     size, table_rows, unit_deck)
+                     table_rows, unit_deck)
 
 # ------------------------------------------------------------------ settings
 SLICE = "jetcml_slice"
@@ -134,9 +135,9 @@ def clock_edge_estimate(resistance, capacitances, wiring):
 def clock_edge_rows(corner, row, workdir, netlist=SLICE_NETLIST, loads=LOAD_NETLIST):
     from .. import slice as bench
 
-    text = Path(netlist).read_text() if Path(netlist).is_file() else None
-    if text is None:
+    if not Path(netlist).is_file():
         raise CheckError(f"netlist {netlist} is missing")
+    text = Path(netlist).read_text()
     nets = {name: clock_net(text, name) for name in CLOCK_NETS}
     probe, _ = bench.probe_netlist(text)
     workdir = Path(workdir)
@@ -152,9 +153,7 @@ def clock_edge_rows(corner, row, workdir, netlist=SLICE_NETLIST, loads=LOAD_NETL
         own, load, wiring = nets[name]
         values = [caps[f"cap{index}"] for index in range(start, start + len(own))]
         start += len(own)
-        bends = int(spice_number(load.params.get("b", "0"), f"{SLICE_NETLIST}: {load.name} b"))
-        shape = (size(load, "w", SLICE_NETLIST), size(load, "l", SLICE_NETLIST), bends)
-        resistance = resistor(corner, shape, workdir / f"load_{name}")
+        resistance = resistor(corner, load_size([load], netlist), workdir / f"load_{name}")
         figure = f"clock_edge_{name}_ps"
         found.append(compare(corner.name, figure, row[figure],
                              clock_edge_estimate(resistance, values, wiring), SLICE_WINDOWS))
