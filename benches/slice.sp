@@ -99,6 +99,21 @@ let swing_r = (rmax - rmin) * 1000
 let swing_p = (pmax - pmin) * 1000
 set swing_r_mv = "$&swing_r"
 set swing_p_mv = "$&swing_p"
+
+* each slave's swing where it divides by two, a crossing a clock period in the
+* window, else 0
+let inside = (time ge 6n) and (time lt 10n)
+let points = length(time)
+let high = (v(rs_q) - v(rs_q_n)) gt 0
+let flips = high[1,points - 1] - high[0,points - 2]
+let count_r = floor(mean(abs(flips) * inside[1,points - 1]) * (points - 1) + 0.5)
+let high = (v(ps_q) - v(ps_q_n)) gt 0
+let flips = high[1,points - 1] - high[0,points - 2]
+let count_p = floor(mean(abs(flips) * inside[1,points - 1]) * (points - 1) + 0.5)
+let divide_r = swing_r * (count_r = 4)
+let divide_p = swing_p * (count_p = 4)
+set divide_r_mv = "$&divide_r"
+set divide_p_mv = "$&divide_p"
 let in_xclkr_tail = v(clk) - v(clk_n)
 let in_xclkp_tail = v(clk) - v(clk_n)
 let in_xrm_tail = v(rs_q_n) - v(rs_q)
@@ -123,6 +138,8 @@ wrdata clock.txt clock_r clock_p
 
 echo "swing_r_mv = $swing_r_mv"
 echo "swing_p_mv = $swing_p_mv"
+echo "divide_r_mv = $divide_r_mv"
+echo "divide_p_mv = $divide_p_mv"
 echo "supply_ua = $supply_ua"
 echo "bias_ua = $bias_ua"
 echo "buf_ua = $buf_ua"

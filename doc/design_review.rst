@@ -1090,7 +1090,7 @@ regeneration and clock pairs in um, and the loads.
      - 4.148
      - 105.2
      - 106.0
-     - built
+     -
    * - r3
      - cml_latch_r 12/9/14, trimmed strips
      - 102.4
@@ -1098,6 +1098,13 @@ regeneration and clock pairs in um, and the loads.
      - 101.2
      - 100.9
      - 0.9 mV of slice margin
+   * - r4
+     - cml_latch_r 12/10.5/16, trimmed strips
+     - CLKQ
+     - FMAX
+     - LMARGIN
+     - SMARGIN
+     - built; 9 um let the divider rest at a small swing at 125 C and 1.32 V with ff or tt devices
    * - as before
      - cml_latch_p 12/12/16, PMOS 4 um in 8, full strips
      - 110.6
@@ -1128,7 +1135,7 @@ regeneration and clock pairs in um, and the loads.
      - replica swing 347.0 mV at ss
 
 The slice margin is the least of the slice, which the r slave sets in every
-attempt. Against the schematic at ss the built latches give the ratios below
+attempt. Against the schematic at ss the latches of r2 and p1 give the ratios below
 (schematic runs on the same working copy).
 
 .. list-table::
@@ -1167,7 +1174,7 @@ a saturation voltage of 0.41 V. The differential output resistance there is
 capacitance is 60 fF against 54 fF. The output pole is therefore faster than
 that of cml_latch_r (2.05 against 1.55 GHz), and the latch loses gain, not
 bandwidth, near the crossing, which is why it needs a 12 um regeneration pair
-where cml_latch_r manages with 9 um. At full current the conducting load sits
+where cml_latch_r manages with 10.5 um. At full current the conducting load sits
 at 0.286 V and its resistance rises to 3.17 kohm, so the low level settles
 through about 3.2 kohm and 60 fF, 190 ps against about 100 ps for the rppd.
 The divider's rate at ss is then set by the 200 mV swing rule and not by

@@ -16,6 +16,8 @@ crossing xpm_tail 6.695e-09 0.4011 0.3891
 crossing xps_tail 6.184e-09 0.4006 0.3889
 swing_r_mv = 380.1
 swing_p_mv = 275.3
+divide_r_mv = 380.1
+divide_p_mv = 275.3
 supply_ua = 1409
 bias_ua = 464.4
 buf_ua = 378.0
@@ -63,6 +65,26 @@ def test_figures_name_the_cell_of_the_least_margin(tmp_path):
     assert found["tail_margin_mv"] == pytest.approx((0.4006 - 0.136) * 1e3)
     assert list(bench.TAILS)[int(found["margin_tail"])] == "xps_tail"
     assert found["margin_xclkr_tail_mv"] == pytest.approx((0.4551 - 0.136) * 1e3)
+
+
+@pytest.mark.parametrize("r, p, least", [(380.1, 275.3, 275.3), (275.3, 380.1, 275.3), (0.0, 275.3, 0.0),
+                                          (275.3, 0.0, 0.0)])
+def test_divide_figure_is_the_lesser_divider_in_both_orders(tmp_path, r, p, least):
+    times = ramp_times(6.0e-9, 10.0e-9, 2)
+    columns = {f"clock_{name}": clock_wave(times, 200e-12, 150e-12) for name in bench.CLOCKS}
+    log = LOG.replace("divide_r_mv = 380.1", f"divide_r_mv = {r}").replace("divide_p_mv = 275.3", f"divide_p_mv = {p}")
+    found = bench.figures(log, VDSS, write_clock(tmp_path / "clock.txt", columns, times=times))
+    assert found["divide_mv"] == least
+
+
+@pytest.mark.parametrize("line", ["divide_r_mv = 380.1", "divide_p_mv = 275.3"])
+def test_divide_line_missing_or_garbled_fails(tmp_path, line):
+    times = ramp_times(6.0e-9, 10.0e-9, 2)
+    columns = {f"clock_{name}": clock_wave(times, 200e-12, 150e-12) for name in bench.CLOCKS}
+    clock = write_clock(tmp_path / "clock.txt", columns, times=times)
+    for log in (LOG.replace(line + "\n", ""), LOG.replace(line, line.split("=")[0] + "= 3x0")):
+        with pytest.raises(CharError):
+            bench.figures(log, VDSS, clock)
 
 
 def test_tail_missing_from_the_log_fails():

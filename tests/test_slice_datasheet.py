@@ -24,20 +24,21 @@ RUN = "abc1234"
 ROW = [
     ("XTAPL", "cml_tap",     0.0,    7.68),
     ("XBIAS", "cml_bias",    7.68,   147.36),
-    ("XRM",   "cml_latch_r", 155.04, 30.24),
-    ("XRS",   "cml_latch_r", 185.28, 30.24),
-    ("XCLKR", "cml_buf",     215.52, 24.48),
-    ("XCLKP", "cml_buf",     240.0,  24.48),
-    ("XPM",   "cml_latch_p", 264.48, 32.64),
-    ("XPS",   "cml_latch_p", 297.12, 32.64),
-    ("XTAPR", "cml_tap",     329.76, 7.68),
+    ("XRM",   "cml_latch_r", 155.04, 32.64),
+    ("XRS",   "cml_latch_r", 187.68, 32.64),
+    ("XCLKR", "cml_buf",     220.32, 24.48),
+    ("XCLKP", "cml_buf",     244.8,  24.48),
+    ("XPM",   "cml_latch_p", 269.28, 32.64),
+    ("XPS",   "cml_latch_p", 301.92, 32.64),
+    ("XTAPR", "cml_tap",     334.56, 7.68),
 ]
 RAILS = [("VSS", 0.0, 0.44), ("VBN", 0.84, 0.30), ("VDD", 3.78, 0.44), ("VBP", 6.72, 0.30),
          ("VSS", 7.56, 0.44)]
 
 # figures and items of the slice that the fixture report predates
 FIGURES = {"jetcml_slice.area_um2": 2407.68, "spec.slice_swing_r": 15.332,
-           "spec.slice_swing_p": 34.4137, "spec.slice_tail_margin": 51.744}
+           "spec.slice_swing_p": 34.4137, "spec.slice_tail_margin": 51.744,
+           "spec.slice_divides_cold_tt": 208.7, "spec.slice_divides_cold_ss": 0.0}
 ITEMS = {
     "drc":      [("jetcml_slice", "pass", "no violation")],
     "lvs":      [("jetcml_slice", "pass", "91 devices and 32 ports match")],
@@ -90,7 +91,7 @@ def test_floorplan_follows_the_schematic_order(tree):
     plan = datasheet.floorplan(SLICE, tree)
     found = [(place.instance, place.cell, place.x, place.width) for place in plan.placements]
     assert found == ROW
-    assert (plan.width, plan.height) == (337.44, 7.56)
+    assert (plan.width, plan.height) == (342.24, 7.56)
     assert plan.rails == tuple(RAILS)
 
 
@@ -132,8 +133,8 @@ def test_cell_abstract_without_size_fails(tree):
 
 
 @pytest.mark.parametrize("cell, old, new, total", [
-    (SLICE, "SIZE 337.44 BY", "SIZE 337.92 BY", "337.44"),
-    ("cml_tap", "SIZE 7.68 BY", "SIZE 8.16 BY", "338.4"),
+    (SLICE, "SIZE 342.24 BY", "SIZE 342.72 BY", "342.24"),
+    ("cml_tap", "SIZE 7.68 BY", "SIZE 8.16 BY", "343.2"),
 ])
 def test_widths_that_miss_the_slice_width_fail(tree, cell, old, new, total):
     edit(tree / "lef" / f"{cell}.lef", old, new)
@@ -172,9 +173,9 @@ def test_block_page_shows_the_floorplan(tree):
     rows = table_rows(text)
     assert rows[0] == ["Instance", "Cell", "x (um)", "Width (um)", "Sites"]
     assert [row[:2] for row in rows[1:]] == [[f"``{name}``", cell] for name, cell, _, _ in ROW]
-    assert rows[3][2:] == ["155.04", "30.24", "63"]
-    assert rows[5][2:] == ["215.52", "24.48", "51"]
-    assert "holds 703 sites of 0.48 um" in text
+    assert rows[3][2:] == ["155.04", "32.64", "68"]
+    assert rows[5][2:] == ["220.32", "24.48", "51"]
+    assert "holds 713 sites of 0.48 um" in text
 
 
 def test_block_page_groups_the_pins(tree):

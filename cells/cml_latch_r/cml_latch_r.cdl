@@ -10,8 +10,8 @@ XM1 Q_N D TRACK VSS sg13_lv_nmos w=12u l=0.13u ng=8
 XM2 Q D_N TRACK VSS sg13_lv_nmos w=12u l=0.13u ng=8
 
 * regeneration pair
-XM3 Q_N Q HOLD VSS sg13_lv_nmos w=9u l=0.13u ng=6
-XM4 Q Q_N HOLD VSS sg13_lv_nmos w=9u l=0.13u ng=6
+XM3 Q_N Q HOLD VSS sg13_lv_nmos w=10.5u l=0.13u ng=8
+XM4 Q Q_N HOLD VSS sg13_lv_nmos w=10.5u l=0.13u ng=8
 
 * clock pair
 XM5 TRACK CK TAIL VSS sg13_lv_nmos w=16u l=0.13u ng=12

@@ -9,8 +9,8 @@ include Jetcml
 # ------------------------------------------------------------------ sizes
 TRACK_W     = 12.0     # total width
 TRACK_NG    = 8
-REGEN_W     = 9.0
-REGEN_NG    = 6
+REGEN_W     = 10.5
+REGEN_NG    = 8
 CLOCK_W     = 16.0
 CLOCK_NG    = 12
 PAIR_L      = 0.13

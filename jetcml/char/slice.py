@@ -25,7 +25,7 @@ TAILS = {"xclkr_tail": "r clock buffer", "xclkp_tail": "p clock buffer", "xrm_ta
 CLOCKS = {"r": "clock_r", "p": "clock_p"}
 CLOCK_FILE = "clock.txt"
 CLOCK_WINDOW_S = (6e-9, 10e-9)
-PRINTED = (["swing_r_mv", "swing_p_mv", "supply_ua", "bias_ua", "buf_ua", "buf_r_ua", "buf_p_ua",
+PRINTED = (["swing_r_mv", "swing_p_mv", "divide_r_mv", "divide_p_mv", "supply_ua", "bias_ua", "buf_ua", "buf_r_ua", "buf_p_ua",
             "divider_r_ua", "divider_p_ua", "vbn_v", "vbp_v"] + [f"vds_{tail}" for tail in TAILS]
            + [f"clock_{name}_{level}_v" for name in CLOCKS for level in ("high", "low")])
 CROSSING = re.compile(r"^\s*crossing\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
@@ -182,6 +182,7 @@ def probe_netlist(text, cell=CELL):
 def figures(log, vdss, clock_path):
     """Figures from the slice log, the vdss of each tail at its crossing and the clock record."""
     found = parse_figures(log, PRINTED)
+    found["divide_mv"] = min(found["divide_r_mv"], found["divide_p_mv"])
     levels = {name: (found[f"clock_{name}_low_v"], found[f"clock_{name}_high_v"]) for name in CLOCKS}
     found.update(clock_figures(clock_path, levels))
     points = crossings(log)
