@@ -456,6 +456,11 @@ The six findings are listed below.
        moved the IDD mean, peak to peak and RMS of cml_buf by 0.0, -1.0
        and +2.3% at tt and by 0.0, +0.1 and +1.9% at ss, and those of the
        kit pair by -0.1, +0.1 and +0.2% at tt.
+   * - S7
+     - An ideal 10 ps clock crosses faster than the clock buffers' tails follow.
+     - The margin is also read at balance.
+     - slice_balance_margin and slice_tail_margin.
+     - Pending at 98.1 mV at ss, the tail of buf_tail_margin.
 
 
 6 Latch attempts
@@ -1100,10 +1105,10 @@ regeneration and clock pairs in um, and the loads.
      - 0.9 mV of slice margin
    * - r4
      - cml_latch_r 12/10.5/16, trimmed strips
-     - CLKQ
-     - FMAX
-     - LMARGIN
-     - SMARGIN
+     - 113.4
+     - 4.027
+     - 105.2
+     - 110.3
      - built; 9 um let the divider rest at a small swing at 125 C and 1.32 V with ff or tt devices
    * - as before
      - cml_latch_p 12/12/16, PMOS 4 um in 8, full strips

@@ -39,7 +39,7 @@ vds_xpm_tail = 0.3987
 vds_xps_tail = 0.3991
 """
 VDSS = {"xclkr_tail": 0.136, "xclkp_tail": 0.136, "xrm_tail": 0.136, "xrs_tail": 0.136, "xpm_tail": 0.136,
-        "xps_tail": 0.136}
+        "xps_tail": 0.136, "xclkr_tail_dc": 0.136, "xclkp_tail_dc": 0.136}
 
 
 # ------------------------------------------------------------------ least margin
@@ -64,7 +64,48 @@ def test_figures_name_the_cell_of_the_least_margin(tmp_path):
     found = bench.figures(LOG, VDSS, write_clock(tmp_path / "clock.txt", columns, times=times))
     assert found["tail_margin_mv"] == pytest.approx((0.4006 - 0.136) * 1e3)
     assert list(bench.TAILS)[int(found["margin_tail"])] == "xps_tail"
-    assert found["margin_xclkr_tail_mv"] == pytest.approx((0.4551 - 0.136) * 1e3)
+    assert found["margin_xclkr_tail_mv"] == pytest.approx((0.4412 - 0.136) * 1e3)
+    assert found["margin_dc_xclkr_tail_mv"] == pytest.approx((0.4412 - 0.136) * 1e3)
+    assert found["balance_margin_mv"] == pytest.approx((0.4410 - 0.136) * 1e3)
+
+
+def clock_record(tmp_path):
+    times = ramp_times(6.0e-9, 10.0e-9, 2)
+    columns = {f"clock_{name}": clock_wave(times, 200e-12, 150e-12) for name in bench.CLOCKS}
+    return write_clock(tmp_path / "clock.txt", columns, times=times)
+
+
+@pytest.mark.parametrize("crossing, balance, expected", [(0.3900, 0.2766, 0.2766), (0.2766, 0.3900, 0.2766)])
+def test_clock_buffer_margin_is_the_lesser_of_crossing_and_balance_in_both_orders(tmp_path, crossing, balance,
+                                                                                  expected):
+    log = LOG.replace("crossing xclkp_tail 6.005e-09 0.4549", f"crossing xclkp_tail 6.005e-09 {crossing}")
+    log = log.replace("vds_xclkp_tail = 0.4410", f"vds_xclkp_tail = {balance}")
+    found = bench.figures(log, VDSS, clock_record(tmp_path))
+    assert found["margin_xclkp_tail_mv"] == pytest.approx((expected - 0.136) * 1e3)
+    assert found["tail_margin_mv"] == pytest.approx((expected - 0.136) * 1e3)
+    assert list(bench.TAILS)[int(found["margin_tail"])] == "xclkp_tail"
+
+
+@pytest.mark.parametrize("vds, passes", [(0.2359, False), (0.2361, True)])
+def test_balance_margin_just_past_100_mv(tmp_path, vds, passes):
+    log = LOG.replace("vds_xclkr_tail = 0.4412", f"vds_xclkr_tail = {vds}")
+    found = bench.figures(log, VDSS, clock_record(tmp_path))
+    assert (found["balance_margin_mv"] >= 100) == passes
+
+
+def test_balance_without_its_vdss_fails(tmp_path):
+    vdss = {name: value for name, value in VDSS.items() if name != "xclkp_tail_dc"}
+    with pytest.raises(CharError, match="no vdss for xclkp_tail_dc"):
+        bench.figures(LOG, vdss, clock_record(tmp_path))
+
+
+def test_balance_points_take_vbn_and_each_buffer_drain():
+    assert bench.balance_points(LOG) == {"xclkr_tail_dc": (0.3894, 0.4412), "xclkp_tail_dc": (0.3894, 0.4410)}
+
+
+def test_balance_point_missing_from_the_log_fails():
+    with pytest.raises(CharError):
+        bench.balance_points(LOG.replace("vds_xclkp_tail = 0.4410\n", ""))
 
 
 @pytest.mark.parametrize("r, p, least", [(380.1, 275.3, 275.3), (275.3, 380.1, 275.3), (0.0, 275.3, 0.0),

@@ -21,6 +21,9 @@ TEMPLATE = "template/jetcml.rb"
 # tails of the slice's CML cells, by the instance whose input crosses
 TAILS = {"xclkr_tail": "r clock buffer", "xclkp_tail": "p clock buffer", "xrm_tail": "r master",
          "xrs_tail": "r slave", "xpm_tail": "p master", "xps_tail": "p slave"}
+# tails whose cell inputs sit at balance in the operating point, clock at its
+# common mode, so that their margin holds however slowly the input crosses
+BALANCED = ("xclkr_tail", "xclkp_tail")
 # differential clock at the latch pins of each divider, and its settled levels
 CLOCKS = {"r": "clock_r", "p": "clock_p"}
 CLOCK_FILE = "clock.txt"
@@ -180,18 +183,36 @@ def probe_netlist(text, cell=CELL):
 
 # ------------------------------------------------------------------ runs
 def figures(log, vdss, clock_path):
-    """Figures from the slice log, the vdss of each tail at its crossing and the clock record."""
+    """Figures from the slice log, the vdss of each tail at its crossing and at balance, and the clock record.
+
+    The margin of a clock buffer is the lesser of the one at its input crossing
+    in the transient and the one at balance in the operating point.
+    """
     found = parse_figures(log, PRINTED)
     found["divide_mv"] = min(found["divide_r_mv"], found["divide_p_mv"])
     levels = {name: (found[f"clock_{name}_low_v"], found[f"clock_{name}_high_v"]) for name in CLOCKS}
     found.update(clock_figures(clock_path, levels))
     points = crossings(log)
+    missing = [tail for tail in list(TAILS) + [f"{tail}_dc" for tail in BALANCED] if tail not in vdss]
+    if missing:
+        raise SliceError(f"no vdss for {', '.join(missing)}")
     tails = {tail: (points[tail][1] - vdss[tail]) * 1e3 for tail in TAILS}
-    found["tail_margin_mv"], tail = least(tails)
+    balanced = {tail: (found[f"vds_{tail}"] - vdss[f"{tail}_dc"]) * 1e3 for tail in BALANCED}
+    found["balance_margin_mv"], _ = least(balanced)
+    worst = {tail: min(value, balanced.get(tail, value)) for tail, value in tails.items()}
+    found["tail_margin_mv"], tail = least(worst)
     found["margin_tail"] = list(TAILS).index(tail)
-    for name, value in tails.items():
+    for name, value in worst.items():
         found[f"margin_{name}_mv"] = value
+    for name, value in balanced.items():
+        found[f"margin_dc_{name}_mv"] = value
     return found
+
+
+def balance_points(log):
+    """Gate and drain of each balanced tail in the operating point."""
+    found = parse_figures(log, ["vbn_v"] + [f"vds_{tail}" for tail in BALANCED])
+    return {f"{tail}_dc": (found["vbn_v"], found[f"vds_{tail}"]) for tail in BALANCED}
 
 
 def run_slice(header, netlist, workdir, loads=LOADS, root="."):
@@ -208,9 +229,10 @@ def run_slice(header, netlist, workdir, loads=LOADS, root="."):
     extra = f".include {probe}\n.include {loads.resolve()}\n"
     log = run_deck(bench_deck("slice", header + extra, Path(root) / DECK), workdir / "run")
     points = {tail: (vgs, vds) for tail, (_, vds, vgs) in crossings(log).items()}
+    points.update(balance_points(log))
     vdss_log = run_deck(vdss_deck(header, points), workdir / "vdss")
-    vdss = parse_figures(vdss_log, [f"vdss_{tail}" for tail in TAILS])
-    return figures(log, {tail: vdss[f"vdss_{tail}"] for tail in TAILS}, workdir / "run" / CLOCK_FILE)
+    vdss = parse_figures(vdss_log, [f"vdss_{tail}" for tail in points])
+    return figures(log, {tail: vdss[f"vdss_{tail}"] for tail in points}, workdir / "run" / CLOCK_FILE)
 
 
 # ------------------------------------------------------------------ sign-off command

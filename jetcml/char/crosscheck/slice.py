@@ -18,7 +18,8 @@ from .common import (LIMITS, LOAD_TEST_V, WORK, CheckError, compare, load_deck, 
 SLICE = "jetcml_slice"
 SLICE_WINDOWS = {
     # The cell's own bench takes its margin at DC with the driver at balance,
-    # the slice at a crossing in a running divider.
+    # the slice at a crossing in a running divider, or for a clock buffer at
+    # balance where that is less.
     "tail_margin_mv": (0.60, 1.60),
     # unit tails at the slice's VBN and tail drains, as the ammeters read them
     "buf_ua":         (0.97, 1.03),
