@@ -615,7 +615,7 @@ cell (run a7732cd).
      - 97.5
      - 169.4
      - at most 200
-   * - Settling after 50 mV (ns)
+   * - Settling after a 50 mV step up (ns)
      - 16.6
      - 38.4
      - at most 50

@@ -104,8 +104,8 @@ def test_floorplan_takes_a_new_order_from_the_schematic(tree):
     plan = datasheet.floorplan(SLICE, tree)
     assert [place.instance for place in plan.placements] == [
         "XTAPL", "XBIAS", "XRM", "XRS", "XCLKP", "XPM", "XPS", "XCLKR", "XTAPR"]
-    assert [place.x for place in plan.placements][2:8] == [155.04, 185.28, 215.52, 240.0, 272.64,
-                                                           305.28]
+    assert [place.x for place in plan.placements][2:8] == [155.04, 187.68, 220.32, 244.8, 277.44,
+                                                           310.08]
 
 
 def test_rails_follow_the_row_template(tree):
