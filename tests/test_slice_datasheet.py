@@ -38,7 +38,8 @@ RAILS = [("VSS", 0.0, 0.44), ("VBN", 0.84, 0.30), ("VDD", 3.78, 0.44), ("VBP", 6
 # figures and items of the slice that the fixture report predates
 FIGURES = {"jetcml_slice.area_um2": 2407.68, "spec.slice_swing_r": 15.332,
            "spec.slice_swing_p": 34.4137, "spec.slice_tail_margin": 51.744,
-           "spec.slice_divides_cold_tt": 208.7, "spec.slice_divides_cold_ss": 0.0}
+           "spec.slice_divides_cold_tt": 208.7, "spec.slice_divides_cold_ss": 0.0,
+           "spec.slice_balance_margin": 98.08}
 ITEMS = {
     "drc":      [("jetcml_slice", "pass", "no violation")],
     "lvs":      [("jetcml_slice", "pass", "91 devices and 32 ports match")],
