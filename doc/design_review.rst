@@ -968,10 +968,10 @@ slice's one clock input, whose two pins are joined on Metal3 over the two
 buffers. With the latches as they were (run 1a061dc+, the working copy
 holding the two-buffer slice, sign-off run of the whole library), every row
 of the slice is met, and the least tail margin at ss rises from 94.84 to
-109.1 mV (r slave). With the latches as built (tables/jetcml_slice.csv, run
-9d9256c) it is 106.0 mV, and the slice bench gives the following 10 to 90%
-edges of the differential clock at the latch pins, the slower of rise and
-fall.
+109.1 mV (r slave). With the latches as built and the clock buffers also
+read at balance (tables/jetcml_slice.csv, run 3c83d8c) it is 98.08 mV, set by
+the clock buffers, and the slice bench gives the following 10 to 90% edges of
+the differential clock at the latch pins, the slower of rise and fall.
 
 .. list-table::
    :header-rows: 1
@@ -984,11 +984,11 @@ fall.
      - 342
      - 326
    * - One cml_buf per divider, divider r (extracted)
-     - 221.5
-     - 224.9
+     - 215.6
+     - 219.2
    * - One cml_buf per divider, divider p (extracted)
-     - 216.6
-     - 224.3
+     - 216.9
+     - 224.5
 
 The check of the slice compares each edge with 2.2 times the load resistance
 of the buffer (the kit's rppd of the drawn size at the corner) times the
@@ -1032,7 +1032,7 @@ of the 12/10/16 um cml_latch_r of run 1a061dc, the latch of section 8.
 
    * - Latch
      - Wiring on Q before (fF)
-     - Wiring on Q as built (fF)
+     - Wiring on Q, trimmed strips (fF)
      - Devices on Q, schematic (fF)
    * - cml_latch_r
      - 5.60
