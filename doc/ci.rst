@@ -98,9 +98,16 @@ case and the slice its second clock buffer at run 404223f.
    * - 1bc5e68
      - 2296
      - 1134
+   * - d921f5d
+     - over 4700
+     - 2241
 
 At run 1bc5e68 the fmax runs of the latch check leave out the hold case,
-which they had run four more times a latch at b49545b.
+which they had run four more times a latch at b49545b. Run d921f5d adds
+four simulations to the sign-off run (the divider at 125 C on tt and ff
+transistors and the slice at -40 C on tt and ss), and its run under
+``taskset -c 0,1`` beside the 6-core one passed the 60 minutes of the
+architecture, section 10. That miss is listed in signoff/pending.
 
 
 3 Budget
