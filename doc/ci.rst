@@ -99,7 +99,7 @@ case and the slice its second clock buffer at run 404223f.
      - 2296
      - 1134
    * - d921f5d
-     - over 4700
+     - 5253
      - 2241
 
 At run 1bc5e68 the fmax runs of the latch check leave out the hold case,
