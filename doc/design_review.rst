@@ -1109,7 +1109,7 @@ regeneration and clock pairs in um, and the loads.
      - 4.027
      - 105.2
      - 110.3
-     - built; 9 um let the divider rest at a small swing at 125 C and 1.32 V with ff or tt devices
+     - built, signoff sim at 6b197f0+, slice margin at crossings only; 9 um let the divider rest at a small swing at 125 C and 1.32 V with ff or tt devices
    * - as before
      - cml_latch_p 12/12/16, PMOS 4 um in 8, full strips
      - 110.6
