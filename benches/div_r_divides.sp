@@ -24,7 +24,8 @@ xmaster q_n     q       ck      ck_n    m       m_n     vbn     vbp     vmaster 
 xslave  m       m_n     ck_n    ck      q       q_n     vbn     vbp     vslave  0       cml_latch_r
 xload   q       q_n     z       z_n     vbn     vbp     vdd     0       cml_buf
 
-* the master output starts 50 mV apart, as in bench div_r
+* the master output starts 50 mV apart, as in bench div_r; the slave start of
+* jetcml/char/divides.py puts the 50 mV on the slave output in its place
 .ic v(m) = {vdd - 0.125} v(m_n) = {vdd - 0.175}
 
 .control

@@ -2,6 +2,8 @@
 # test_divides.py    fast hot divider command
 # ==============================================================================
 
+from pathlib import Path
+
 import pytest
 
 from jetcml.char import CharError
@@ -30,7 +32,7 @@ def test_command_without_its_environment_fails(monkeypatch, tmp_path, capsys, na
     for each in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.setenv(each, str(tmp_path / each.lower()))
     monkeypatch.delenv(name)
-    assert divides.main() == 1
+    assert divides.main([]) == 1
     assert f"{name} is not set" in capsys.readouterr().err
 
 
@@ -38,5 +40,37 @@ def test_command_without_a_header_file_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert divides.main() == 1
+    assert divides.main([]) == 1
     assert "header" in capsys.readouterr().err
+
+
+DECK = """* deck
+.ic v(m) = {vdd - 0.125} v(m_n) = {vdd - 0.175}
+.end
+"""
+
+
+def test_master_start_keeps_the_deck():
+    assert divides.with_start(DECK, "master") == DECK
+
+
+def test_slave_start_puts_the_50_mv_on_the_slave_output():
+    text = divides.with_start(DECK, "slave")
+    assert ".ic v(q) = {vdd - 0.125} v(q_n) = {vdd - 0.175}\n" in text
+    assert "v(m)" not in text
+
+
+def test_unknown_start_fails():
+    with pytest.raises(CharError, match="no start"):
+        divides.with_start(DECK, "both")
+
+
+@pytest.mark.parametrize("deck", ["* deck\n.end\n", DECK + DECK])
+def test_deck_without_one_master_start_fails(deck):
+    with pytest.raises(CharError, match="not once"):
+        divides.with_start(deck, "slave")
+
+
+def test_committed_deck_has_one_master_start():
+    text = (Path(__file__).resolve().parents[1] / divides.DECK).read_text()
+    assert divides.with_start(text, "slave").count("v(q) = {vdd - 0.125}") == 1
