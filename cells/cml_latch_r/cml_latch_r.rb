@@ -7,12 +7,12 @@ require File.join($root, "template", "latch.rb")
 include Jetcml
 
 # ------------------------------------------------------------------ sizes
-TRACK_W     = 12.0     # total width
-TRACK_NG    = 8
-REGEN_W     = 10.5
+TRACK_W     = 9.0      # total width
+TRACK_NG    = 6
+REGEN_W     = 12.0
 REGEN_NG    = 8
-CLOCK_W     = 16.0
-CLOCK_NG    = 12
+CLOCK_W     = 28.0
+CLOCK_NG    = 20
 PAIR_L      = 0.13
 LOAD_W      = 0.5
 LOAD_L      = 3.1
