@@ -39,6 +39,7 @@ RAILS = [("VSS", 0.0, 0.44), ("VBN", 0.84, 0.30), ("VDD", 3.78, 0.44), ("VBP", 6
 FIGURES = {"jetcml_slice.area_um2": 2407.68, "spec.slice_swing_r": 15.332,
            "spec.slice_swing_p": 34.4137, "spec.slice_tail_margin": 51.744,
            "spec.slice_divides_cold_tt": 208.7, "spec.slice_divides_cold_ss": 0.0,
+           "spec.slice_divides_cold_tt_low": 0.0,
            "spec.slice_balance_margin": 98.08}
 ITEMS = {
     "drc":      [("jetcml_slice", "pass", "no violation")],
