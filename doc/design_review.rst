@@ -959,6 +959,12 @@ order that builds it.
      - Built. ``make -j`` with the tables read from the sign-off run; CI took
        1753 s under ``taskset -c 0,1`` at run a147390 (doc/ci.rst).
 
+   * - T6
+     - The cold slice rows ran tt only at 1.2 V, where divider r keeps 2.5 mV.
+     - Row slice_divides_cold_tt_low (tt, 1.08 V, -40 C).
+     - Built, missed (16.2 mV) and pending after three attempts; an rsil core
+       resistor in cml_bias divides in a probe, not laid out.
+
 
 11 Clock buffers and latch sizes
 ================================
@@ -969,7 +975,7 @@ buffers. With the latches as they were (run 1a061dc+, the working copy
 holding the two-buffer slice, sign-off run of the whole library), every row
 of the slice is met, and the least tail margin at ss rises from 94.84 to
 109.1 mV (r slave). With the latches as built and the clock buffers also
-read at balance (tables/jetcml_slice.csv, run 3c83d8c) it is 98.08 mV, set by
+read at balance (tables/jetcml_slice.csv, run f290475) it is 98.08 mV, set by
 the clock buffers, and the slice bench gives the following 10 to 90% edges of
 the differential clock at the latch pins, the slower of rise and fall.
 
@@ -983,22 +989,21 @@ the differential clock at the latch pins, the slower of rise and fall.
    * - One cml_buf on four latch clock pairs (architecture, section 3.2.2, schematic)
      - 342
      - 326
-   * - One cml_buf per divider, divider r (extracted)
-     - 215.6
-     - 219.2
-   * - One cml_buf per divider, divider p (extracted)
-     - 216.9
-     - 224.5
+   * - One cml_buf per divider, divider r on 28 um clock pairs (extracted)
+     - 392.5
+     - 404.0
+   * - One cml_buf per divider, divider p on 16 um clock pairs (extracted)
+     - 215.4
+     - 223.5
 
 The check of the slice compares each edge with 2.2 times the load resistance
 of the buffer (the kit's rppd of the drawn size at the corner) times the
 capacitance of the whole clock net at the operating point of the extracted
 slice: the gate, overlap and junction capacitances of every device terminal
 on the net and its extracted wiring, with wiring to the other phase counted
-twice. For divider r at tt that is 187.3 ps, 0.85 of the bench
-(tables/jetcml_slice_check.csv, run 9d9256c), from 1714 ohm on 41.0 fF of
-latch clock gates, 4.1 fF of buffer drains and 4.5 fF of wiring (a probe of
-the same check on run 1a061dc+). All four ratios lie between 0.84 and 0.89.
+twice. For divider r at tt that is 309.7 ps, 0.79 of the bench
+(tables/jetcml_slice_check.csv, run f290475). All four ratios lie between
+0.79 and 0.86.
 
 11.1 Wiring on Q
 ----------------
@@ -1054,8 +1059,9 @@ schematic lies on TRACK, HOLD, TAIL and the inputs.
 ----------------
 
 Schematic probes at ss set the starting points. The tail margin of the latch
-depends on the track and clock widths only, and falls below 100 mV unless
-they are at least 12 and 14 um, or 14 and 12 um. A regeneration pair of 6 or 7 um lets
+depends on the track and clock widths only. In those probes it fell below
+100 mV unless they were at least 12 and 14 um, or 14 and 12 um; extracted, a
+9 um track pair in 6 fingers on a 28 um clock pair keeps 103.2 mV. A regeneration pair of 6 or 7 um lets
 cml_latch_r rest at its symmetric point even on the ideal clock, and one of
 8 um does so through the clock buffer when the divider starts 10 mV apart,
 while 9 um still divides from there. cml_latch_p needs a 12 um regeneration
@@ -1109,7 +1115,14 @@ regeneration and clock pairs in um, and the loads.
      - 4.027
      - 105.2
      - 110.3
-     - built, signoff sim at 6b197f0+, slice margin at crossings only; 9 um let the divider rest at a small swing at 125 C and 1.32 V with ff or tt devices
+     - signoff sim at 6b197f0+, slice margin at crossings only; 9 um let the divider rest at a small swing at 125 C and 1.32 V with ff or tt devices
+   * - r5
+     - cml_latch_r 9/12/28, trimmed strips
+     - 130.1
+     - 4.027
+     - 103.2
+     - 135.2
+     - built, sign-off run of f290475, slice margin of the r slave; r4 rested at balance from a slave start at ff, 1.32 V, 125 C; the wider clock pair slows the slice's r clock edges to 404 ps
    * - as before
      - cml_latch_p 12/12/16, PMOS 4 um in 8, full strips
      - 110.6
@@ -1139,8 +1152,8 @@ regeneration and clock pairs in um, and the loads.
      - 105.8
      - replica swing 347.0 mV at ss
 
-The slice margin is the least of the slice, which the r slave sets in every
-attempt. Against the schematic at ss the latches of r2 and p1 give the ratios below
+The slice margin is that of the latches of the slice, read at data crossings: the least of them,
+set by the r slave, up to r4, and that of the r slave in r5. Against the schematic at ss the latches of r2 and p1 give the ratios below
 (schematic runs on the same working copy).
 
 .. list-table::
@@ -1179,7 +1192,7 @@ a saturation voltage of 0.41 V. The differential output resistance there is
 capacitance is 60 fF against 54 fF. The output pole is therefore faster than
 that of cml_latch_r (2.05 against 1.55 GHz), and the latch loses gain, not
 bandwidth, near the crossing, which is why it needs a 12 um regeneration pair
-where cml_latch_r manages with 10.5 um. At full current the conducting load sits
+beside a 12 um track pair, where cml_latch_r has one beside a 9 um track pair. At full current the conducting load sits
 at 0.286 V and its resistance rises to 3.17 kohm, so the low level settles
 through about 3.2 kohm and 60 fF, 190 ps against about 100 ps for the rppd.
 The divider's rate at ss is then set by the 200 mV swing rule and not by
