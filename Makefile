@@ -27,6 +27,8 @@ TABLES     := $(CELLS:%=build/tables/%.csv)
 CHECKS     := $(filter-out build/tables/cml2cmos_check.csv,$(CELLS:%=build/tables/%_check.csv))
 DATASHEETS := $(CELLS:%=build/datasheets/%.rst)
 CHAR_SOURCES := $(wildcard jetcml/*.py jetcml/char/*.py benches/*.sp benches/*.inc)
+# the cross-checks, which only the check tables and the Liberty checks run
+CHECK_SOURCES := $(wildcard jetcml/char/crosscheck/*.py)
 
 # the slice of the supply study, a block of the row cells
 SLICE    := jetcml_slice
@@ -139,7 +141,7 @@ build/tables/$(1).csv: build/extracted/$(1).spice $(USES_$(1):%=build/extracted/
 
 # The committed report seeds the build copy, so that its 1 ps rows are kept.
 # A latch's clock-to-Q is compared with the delay in the buffer's table.
-build/tables/$(1)_check.csv: build/tables/$(1).csv $(if $(USES_$(1)),build/tables/cml_buf.csv) | $(VENV)/ready
+build/tables/$(1)_check.csv: build/tables/$(1).csv $(if $(USES_$(1)),build/tables/cml_buf.csv) $(CHECK_SOURCES) | $(VENV)/ready
 	@if [ -f tables/$(1)_check.csv ] && [ ! -f $$@ ]; then cp tables/$(1)_check.csv $$@; fi
 	$(PYTHON) -m jetcml.char.crosscheck $(1) --table $$< --corners $(CORNERS) --out $$@ \
 	  --buffer-table build/tables/cml_buf.csv
@@ -165,7 +167,7 @@ $(CORNERS:%=build/lib/$(1)_%.lib) &: $(foreach cell,$(LIB_CELLS_$(1)),build/extr
 	@mkdir -p build/lib
 	$(PYTHON) -m jetcml.char.libchar $(1) --corners $(CORNERS) --out build/lib
 
-build/tables/$(1)_liberty_check.csv: $(CORNERS:%=build/lib/$(1)_%.lib) $(LIB_CELLS_$(1):%=build/tables/%.csv) | $(VENV)/ready
+build/tables/$(1)_liberty_check.csv: $(CORNERS:%=build/lib/$(1)_%.lib) $(LIB_CELLS_$(1):%=build/tables/%.csv) $(CHECK_SOURCES) | $(VENV)/ready
 	$(PYTHON) -m jetcml.char.libcheck $(1) --corners $(CORNERS) --lib-dir build/lib --out $$@
 
 $(foreach cell,$(LIB_CELLS_$(1)),$(eval $(call verilog_rule,$(cell),$(1))))
@@ -197,7 +199,7 @@ $(SLICE_TABLE): build/extracted/$(SLICE).spice build/extracted/cml_buf.spice cel
 
 # The least margin of the slice against its cell's own bench at the slice's current,
 # and its currents and bias voltages against unit tails and the table of cml_bias.
-$(SLICE_CHECK): build/tables/$(SLICE).csv build/tables/cml_bias.csv $(NETLISTS) | $(VENV)/ready
+$(SLICE_CHECK): build/tables/$(SLICE).csv build/tables/cml_bias.csv $(NETLISTS) $(CHECK_SOURCES) | $(VENV)/ready
 	$(PYTHON) -m jetcml.char.crosscheck $(SLICE) --table $< --corners $(CORNERS) --out $@ \
 	  --bias-table build/tables/cml_bias.csv
 
