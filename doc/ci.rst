@@ -101,13 +101,20 @@ case and the slice its second clock buffer at run 404223f.
    * - d921f5d
      - 5253
      - 2241
+   * - 95e244e
+     - 2882
+     - 1194
 
 At run 1bc5e68 the fmax runs of the latch check leave out the hold case,
 which they had run four more times a latch at b49545b. Run d921f5d adds
 four simulations to the sign-off run (the divider at 125 C on tt and ff
 transistors and the slice at -40 C on tt and ss), and its run under
 ``taskset -c 0,1`` beside the 6-core one passed the 60 minutes of the
-architecture, section 10. That miss is listed in signoff/pending.
+architecture, section 10. Run 95e244e adds a fifth slice run at -40 C and
+the divider from its slave start, and ended within the 60 minutes under
+``taskset -c 0,1`` beside the 6-core run and a second 6-core run of 4bcb563,
+which took 1227 s. It still passes the 35 min of the first part of the
+budget; that miss is listed in signoff/pending.
 
 
 3 Budget
@@ -115,8 +122,9 @@ architecture, section 10. That miss is listed in signoff/pending.
 
 The budget of the architecture is given below beside the measured time on 2
 cores. The supply study and the routed block are not built yet. The first part
-has run 3.3 min over its 35 min since the hold case and the second clock buffer
-of the slice came in at run 404223f. That miss is listed in signoff/pending.
+has run over its 35 min since the hold case and the second clock buffer of the
+slice came in at run 404223f, by 13.0 min at run 95e244e (the whole
+``bash .ci/run`` beside a 6-core run). That miss is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +136,7 @@ of the slice came in at run 404223f. That miss is listed in signoff/pending.
    * - Set-up, layouts, LEF, extraction, tables and Liberty at tt and ss,
        signoff run, pytest
      - 35 min
-     - 38.3 min (run 1bc5e68)
+     - 48.0 min (run 95e244e, whole run)
    * - Supply study, tt and ss, one ngspice session each, side by side
      - 20 min
      - not built; in a trial of benches/supply.sp before its commit (run
@@ -139,4 +147,4 @@ of the slice came in at run 404223f. That miss is listed in signoff/pending.
      - not built
    * - Total
      - 60 min
-     - 38.3 min
+     - 48.0 min
