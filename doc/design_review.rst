@@ -960,7 +960,8 @@ order that builds it.
        1753 s under ``taskset -c 0,1`` at run a147390 (doc/ci.rst).
 
    * - T6
-     - The cold slice rows ran tt only at 1.2 V, where divider r keeps 2.5 mV.
+     - The cold slice rows ran tt only at 1.2 V, where divider r keeps 2.5 mV
+       above its 200 mV.
      - Row slice_divides_cold_tt_low (tt, 1.08 V, -40 C).
      - Built, missed (16.2 mV) and pending after three attempts; an rsil core
        resistor in cml_bias divides in a probe, not laid out.
