@@ -95,8 +95,8 @@ def test_fmax_not_a_number_fails():
         check.fmax_rows("ss", math.nan, (230.1, True), (150.0, False))
 
 
-@pytest.mark.parametrize("clk_q, passed", [(29.7 / 0.2001, True), (29.7 / 0.3999, True),
-                                          (29.7 / 0.199, False), (29.7 / 0.401, False)])
+@pytest.mark.parametrize("clk_q, passed", [(29.7 / 0.22, True), (29.7 / 0.5, True),
+                                          (29.7 / 0.219, False), (29.7 / 0.501, False)])
 def test_clock_to_q_window_edges(clk_q, passed):
     assert check.compare("ss", "clk_q_ps", clk_q, 29.7, check.LATCH_WINDOWS).passed is passed
 

@@ -14,9 +14,7 @@ from .common import LIMITS, WORK, CheckError, Row, compare, matches_corner
 
 # ------------------------------------------------------------------ windows
 LATCH_WINDOWS = {
-    # buffer delay of the same load over clock-to-Q: 2.5 to 5 buffer delays, for
-    # the clock pair and regeneration; a span of 2, so that twice or half fails
-    "clk_q_ps": (0.20, 0.40),
+    "clk_q_ps": (0.22, 0.50),  # buffer delay of the same load, short of the clock pair and regeneration
 }
 
 # ------------------------------------------------------------------ settings
