@@ -163,6 +163,13 @@ module Jetcml
       place(cell, RBA::Trans.new(1, false, dbu(anchor), dbu(y)), mirror_about: mirror_about)
     end
 
+    # rsil laid along x, drawn like rppd_horizontal
+    def rsil_horizontal(w, l, x_left, y)
+      cell = pcell("rsil", { "w" => w * 1e-6, "l" => l * 1e-6, "b" => 0 })
+      anchor = x_left + l + RSIL_HEAD
+      place(cell, RBA::Trans.new(1, false, dbu(anchor), dbu(y)))
+    end
+
     # take a box out of what the top cell holds on one layer, template shapes included
     def clear(layer, x1, y1, x2, y2)
       shapes = @top.shapes(@layers[layer])
@@ -242,5 +249,6 @@ module Jetcml
 
   RPPD_HEAD  = 0.43
   RHIGH_HEAD = 0.43
+  RSIL_HEAD  = 0.35
 
 end

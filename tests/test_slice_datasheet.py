@@ -23,14 +23,14 @@ RUN = "abc1234"
 # instance, cell, x and width in um, left to right
 ROW = [
     ("XTAPL", "cml_tap",     0.0,    7.68),
-    ("XBIAS", "cml_bias",    7.68,   147.36),
-    ("XRM",   "cml_latch_r", 155.04, 38.4),
-    ("XRS",   "cml_latch_r", 193.44, 38.4),
-    ("XCLKR", "cml_buf",     231.84, 24.48),
-    ("XCLKP", "cml_buf",     256.32, 24.48),
-    ("XPM",   "cml_latch_p", 280.8,  32.64),
-    ("XPS",   "cml_latch_p", 313.44, 32.64),
-    ("XTAPR", "cml_tap",     346.08, 7.68),
+    ("XBIAS", "cml_bias",    7.68,   263.04),
+    ("XRM",   "cml_latch_r", 270.72, 38.4),
+    ("XRS",   "cml_latch_r", 309.12, 38.4),
+    ("XCLKR", "cml_buf",     347.52, 24.48),
+    ("XCLKP", "cml_buf",     372.0,  24.48),
+    ("XPM",   "cml_latch_p", 396.48, 32.64),
+    ("XPS",   "cml_latch_p", 429.12, 32.64),
+    ("XTAPR", "cml_tap",     461.76, 7.68),
 ]
 RAILS = [("VSS", 0.0, 0.44), ("VBN", 0.84, 0.30), ("VDD", 3.78, 0.44), ("VBP", 6.72, 0.30),
          ("VSS", 7.56, 0.44)]
@@ -93,7 +93,7 @@ def test_floorplan_follows_the_schematic_order(tree):
     plan = datasheet.floorplan(SLICE, tree)
     found = [(place.instance, place.cell, place.x, place.width) for place in plan.placements]
     assert found == ROW
-    assert (plan.width, plan.height) == (353.76, 7.56)
+    assert (plan.width, plan.height) == (469.44, 7.56)
     assert plan.rails == tuple(RAILS)
 
 
@@ -106,8 +106,8 @@ def test_floorplan_takes_a_new_order_from_the_schematic(tree):
     plan = datasheet.floorplan(SLICE, tree)
     assert [place.instance for place in plan.placements] == [
         "XTAPL", "XBIAS", "XRM", "XRS", "XCLKP", "XPM", "XPS", "XCLKR", "XTAPR"]
-    assert [place.x for place in plan.placements][2:8] == [155.04, 193.44, 231.84, 256.32, 288.96,
-                                                           321.6]
+    assert [place.x for place in plan.placements][2:8] == [270.72, 309.12, 347.52, 372.0, 404.64,
+                                                           437.28]
 
 
 def test_rails_follow_the_row_template(tree):
@@ -135,8 +135,8 @@ def test_cell_abstract_without_size_fails(tree):
 
 
 @pytest.mark.parametrize("cell, old, new, total", [
-    (SLICE, "SIZE 353.76 BY", "SIZE 354.24 BY", "353.76"),
-    ("cml_tap", "SIZE 7.68 BY", "SIZE 8.16 BY", "354.72"),
+    (SLICE, "SIZE 469.44 BY", "SIZE 469.92 BY", "469.44"),
+    ("cml_tap", "SIZE 7.68 BY", "SIZE 8.16 BY", "470.4"),
 ])
 def test_widths_that_miss_the_slice_width_fail(tree, cell, old, new, total):
     edit(tree / "lef" / f"{cell}.lef", old, new)
@@ -171,13 +171,13 @@ def test_block_page_has_its_own_sections(tree):
 def test_block_page_shows_the_floorplan(tree):
     text = section(render(tree), "2 Floor plan")
     assert ".. figure:: jetcml_slice_floorplan.png" in text
-    assert "stretched 8 times" in text
+    assert "stretched 11 times" in text
     rows = table_rows(text)
     assert rows[0] == ["Instance", "Cell", "x (um)", "Width (um)", "Sites"]
     assert [row[:2] for row in rows[1:]] == [[f"``{name}``", cell] for name, cell, _, _ in ROW]
-    assert rows[3][2:] == ["155.04", "38.4", "80"]
-    assert rows[5][2:] == ["231.84", "24.48", "51"]
-    assert "holds 737 sites of 0.48 um" in text
+    assert rows[3][2:] == ["270.72", "38.4", "80"]
+    assert rows[5][2:] == ["347.52", "24.48", "51"]
+    assert "holds 978 sites of 0.48 um" in text
 
 
 def test_block_page_groups_the_pins(tree):

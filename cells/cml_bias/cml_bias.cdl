@@ -5,11 +5,18 @@
 .SUBCKT cml_bias VBN VBP VDD VSS
 *.PININFO VBN:O VBP:O VDD:B VSS:B
 
-* beta multiplier, K = 4, MN2 cascoded
+* beta multiplier, K = 4, MN2 cascoded, R1 eight rsil segments in series
 XMN1  NG    NG    VSS   VSS   sg13_lv_nmos w=1u l=1u ng=1
 XMN2  Y     NG    NS    VSS   sg13_lv_nmos w=4u l=1u ng=4
 XMN2C PG    VC    Y     VSS   sg13_lv_nmos w=4u l=0.5u ng=4
-XR1   NS    VSS   VDD   rppd w=0.5u l=33u b=0
+XR1A  NS    NR1   VSS   rsil w=0.5u l=117u b=0
+XR1B  NR1   NR2   VSS   rsil w=0.5u l=117u b=0
+XR1C  NR2   NR3   VSS   rsil w=0.5u l=117u b=0
+XR1D  NR3   NR4   VSS   rsil w=0.5u l=117u b=0
+XR1E  NR4   NR5   VSS   rsil w=0.5u l=117u b=0
+XR1F  NR5   NR6   VSS   rsil w=0.5u l=117u b=0
+XR1G  NR6   NR7   VSS   rsil w=0.5u l=117u b=0
+XR1H  NR7   VSS   VSS   rsil w=0.5u l=117u b=0
 XMP3  PG    PG    VDD   VDD   sg13_lv_pmos w=9u l=1.5u ng=5
 XMP4  NG    PG    VDD   VDD   sg13_lv_pmos w=9u l=1.5u ng=5
 
@@ -23,8 +30,8 @@ XMS1  SU    VSS   VDD   VDD   sg13_lv_pmos w=0.5u l=3u ng=1
 XMS2  SU    VC    VSS   VSS   sg13_lv_nmos w=1u l=1u ng=1
 XMS3  PG    SU    VSS   VSS   sg13_lv_nmos w=0.5u l=2u ng=1
 
-* output: ten core currents, mirrored four times into the unit tail diode
-XMN5  Y5    NG    VSS   VSS   sg13_lv_nmos w=10u l=1u ng=10
+* output: seven core currents, mirrored four times into the unit tail diode
+XMN5  Y5    NG    VSS   VSS   sg13_lv_nmos w=7u l=1u ng=7
 XMN5C PD    VC    Y5    VSS   sg13_lv_nmos w=21u l=0.5u ng=14
 XMP6  PD    PD    VDD   VDD   sg13_lv_pmos w=16u l=0.5u ng=8
 XMP7  VBN   PD    VDD   VDD   sg13_lv_pmos w=64u l=0.5u ng=32

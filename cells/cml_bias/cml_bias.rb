@@ -35,9 +35,22 @@ GAP         = 0.70     # Activ to Activ where a gate column runs between
 DIVIDER_W   = 0.5
 DIVIDER_L   = 2.5
 DIVIDER_PITCH = DIVIDER_L + 2 * RHIGH_HEAD + 0.18     # Gat.b between heads
-R1_L        = 33.0
 R2_L        = 50.0
 RES_W       = 0.5
+
+# ------------------------------------------------------------------ core resistor
+# R1 is eight rsil segments in series, four rows in each band on the
+# substrate, with the NWell taken out around them but for the ntap strip. The
+# rows of a band are Gat.b apart, the lowest EXTB.c above the pSD of the ptap
+# strip and the highest EXTB.c below the one at the top. The first row sits
+# further right, so that its head can climb past the others to NS.
+R1_SEG_L    = 117.0
+R1_X        = 1.20
+R1_SHIFT    = 0.50
+R1_LOW      = [0.67, 1.35, 2.03, 2.71]
+R1_HIGH     = [4.35, 5.03, 5.71, 6.39]
+R1_NWELL    = [0.86, 4.17]     # NWell cut from x, and up from y above the ntap
+R1_BLOCK    = 120.0            # devices start this far right
 LOW_PLACES  = { "rppd" => 0.30, "rhigh" => 0.26 }
 
 # A device of the template's latch generator placed at x in its band
@@ -155,7 +168,7 @@ class BiasCell < Cell
 end
 
 # ------------------------------------------------------------------ lower band
-xmrt = Mos.new(:nmos, UNIT_TAIL["w"], UNIT_TAIL["l"], UNIT_TAIL["ng"], 0.62)
+xmrt = Mos.new(:nmos, UNIT_TAIL["w"], UNIT_TAIL["l"], UNIT_TAIL["ng"], R1_BLOCK + 0.62)
 xmrc = Mos.new(:nmos, 8.0,  0.13, 6,  xmrt.right + GAP)
 xmrd = Mos.new(:nmos, 10.0, 0.13, 8,  xmrc.right + GAP)
 xma1 = Mos.new(:nmos, 2.0,  0.5,  2,  xmrd.right + GAP)
@@ -171,12 +184,12 @@ xms2 = Mos.new(:nmos, 1.0,  1.0,  1,  xmnb.right + GAP)
 xms3 = Mos.new(:nmos, 0.5,  2.0,  1,  xms2.right + GAP)
 xmn2 = Mos.new(:nmos, 4.0,  1.0,  4,  xms3.right + GAP)
 xmn2c = Mos.new(:nmos, 4.0, 0.5,  4,  xmn2.right + GAP)
-xmn5 = Mos.new(:nmos, 10.0, 1.0,  10, xmn2c.right + GAP)
+xmn5 = Mos.new(:nmos, 7.0,  1.0,  7,  xmn2c.right + GAP)
 xmn5c = Mos.new(:nmos, 21.0, 0.5, 14, xmn5.right + GAP)
 xmd  = Mos.new(:nmos, UNIT_TAIL["w"], UNIT_TAIL["l"], UNIT_TAIL["ng"], xmn5c.right + GAP)
 
 # ------------------------------------------------------------------ upper band
-xmc  = Mos.new(:pmos, 8.0,  8.0,  4,  2.0)
+xmc  = Mos.new(:pmos, 8.0,  8.0,  4,  R1_BLOCK + 2.0)
 xmrl = Mos.new(:pmos, 4.0,  0.13, 8,  xmc.right + GAP)
 xmp1 = Mos.new(:pmos, 2.0,  1.0,  1,  xmrl.right + GAP)
 xmo1 = Mos.new(:pmos, 2.0,  1.0,  1,  xmp1.right + GAP)
@@ -333,8 +346,6 @@ cell.regions_to(xmn2, 1, L1)
 cell.regions_to(xmn2c, 0, L1)
 cell.row(L1, xmn2.region(1), xmn2c.region(xmn2c.ng))
 cell.regions_to(xmn2, 0, L4)
-r1_x = 19.5
-cell.row(L4, r1_x + 0.15, xmn2.region(xmn2.ng))
 
 # VC on U3 from MPB's drains to MN2C and MN5C and to R2
 r2_x = xmn2c.region(0) - 2.6
@@ -355,13 +366,7 @@ cell.gate_to(xmnb, L5)
 cell.regions_to(xmnb, 1, L5)
 cell.row(L5, xmnb.gate_x, r2_x + 0.15)
 
-# rppd R1 from NS to VSS at MN4's last source, and R2 from NB to VC
-cell.rppd_horizontal(RES_W, R1_L, r1_x, RES_Y)
-cell.box(:metal1, r1_x, L4 - LANDING[1] / 2, r1_x + 0.30, RES_Y + 0.48)
-cell.landing(r1_x + 0.15, L4)
-r1_vss = r1_x + R1_L + 2 * RPPD_HEAD
-cell.strap(xmn4.region(xmn4.ng), xmn4.top, RES_Y + 0.48)
-cell.box(:metal1, r1_vss, RES_Y + 0.02, xmn4.region(xmn4.ng) + STRAP / 2, RES_Y + 0.48)
+# rppd R2 from NB to VC
 cell.rppd_horizontal(RES_W, R2_L, r2_x, RES_Y)
 cell.landing(r2_x + 0.15, L5)
 cell.landing(r2_vc, L5)
@@ -388,6 +393,33 @@ cell.row(U2, xmp7.region(1), vbn_riser)
 cell.riser(vbn_riser, U2, VBN_Y)
 cell.gate_to(xmd, VBN_Y)
 cell.regions_to(xmd, 1, VBN_Y)
+
+# ------------------------------------------------------------------ core resistor
+# NS runs on L4 to the first row's right head, which climbs to it; the rows
+# then turn at alternate ends, the fourth crosses the VDD rail on Metal2 to
+# the fifth, and the last ends on the top VSS rail.
+rows = R1_LOW + R1_HIGH
+lefts = rows.each_with_index.map { |_, k| k.zero? ? R1_X + R1_SHIFT : R1_X }
+rows.zip(lefts).each { |y, x| cell.rsil_horizontal(RES_W, R1_SEG_L, x, y) }
+head_l = ->(k) { lefts[k] + 0.02 }
+head_r = ->(k) { lefts[k] + R1_SEG_L + 2 * RSIL_HEAD - 0.28 }
+join = lambda do |k, side|
+  x1 = side == :left ? [head_l.call(k), head_l.call(k + 1)].min : head_r.call(k)
+  x2 = side == :left ? [head_l.call(k), head_l.call(k + 1)].max + 0.26 : head_r.call(k) + 0.26
+  cell.box(:metal1, x1, rows[k] + 0.02, x2, rows[k + 1] + 0.48)
+end
+[[0, :left], [1, :right], [2, :left], [4, :left], [5, :right], [6, :left]].each { |k, side| join.call(k, side) }
+ns_x = head_r.call(0) + 0.13
+cell.box(:metal1, head_r.call(0), rows[0] + 0.02, head_r.call(0) + 0.26, L4 + LANDING[1] / 2)
+cell.landing(ns_x, L4)
+cell.row(L4, ns_x, xmn2.region(xmn2.ng))
+cross_x = head_r.call(3) + 0.13
+cross = [rows[3] + 0.25, rows[4] + 0.25]
+cross.each { |y| cell.landing(cross_x, y) }
+cell.box(:metal2, cross_x - 0.145, cross[0] - ROW / 2, cross_x + 0.145, cross[1] + ROW / 2)
+cell.box(:metal1, head_r.call(7), rows[7] + 0.02, head_r.call(7) + 0.26, CELL_HEIGHT)
+cell.clear(:nwell, R1_NWELL[0], NWELL_BOTTOM, xmrt.x - 0.80, NWELL_CUT)
+cell.clear(:nwell, R1_NWELL[0], R1_NWELL[1], xmrt.x - 0.80, NWELL_TOP)
 
 # ------------------------------------------------------------------ start-up
 # MS1 pulls SU up, MS2 pulls it down once the cascode gate VC has risen, and

@@ -42,6 +42,7 @@ BIAS            = "cml_bias"
 BIAS_TABLE      = f"tables/{BIAS}.csv"
 BIAS_STEP       = "benches/bias_step.sp"
 K_FACTOR        = 4
+CORE_MODEL      = "rsil"     # R1, the core resistor
 OVERSHOOT_BAND  = 20.0   # percentage points around the two-pole overshoot of the phase margin
 DAMPING_STEPS   = 60
 DAMPING_LIMIT   = 4.0
@@ -209,7 +210,7 @@ def bias_inputs(table, corner_names, netlist):
     output = _aspect(found, MOS_MODEL, "ng", ("y5", "vss"), where) / core
     return BiasInputs(
         netlist=netlist, rows=rows,
-        resistor=_segments(found, "ns", "vss", where),
+        resistor=_segments(found, "ns", "vss", where, CORE_MODEL),
         divider=_segments(found, "vdd", "vss", where, "rhigh"),
         k=_aspect(found, MOS_MODEL, "ng", ("y", "ns"), where) / core,
         mirror=output * _aspect(found, pmos, "pd", ("vbn", "vdd"), where)
@@ -285,7 +286,7 @@ def bias_corner(inputs, corner, workroot):
         return total
 
     core = beta_multiplier_current(inputs.k, row["core_gm_us"] * 1e-6, row["core_ua"] * 1e-6,
-                                   resistance(inputs.resistor, LOAD_MODEL, "r1"))
+                                   resistance(inputs.resistor, CORE_MODEL, "r1"))
     divider_a = vdd / resistance(inputs.divider, "rhigh", "divider")
 
     # branch currents: three core branches, the output mirror, its PMOS pair and
