@@ -25,7 +25,7 @@ xload   y       y_n     z       z_n     vbn     vbp     vdd     0       cml_buf
 cy      y       0       2f
 cyn     y_n     0       2f
 
-* slice neighbour: driver and cell both on the 230 uA that cml_bias gives at ss
+* slice neighbour: driver and cell both on 230 uA, more than cml_bias gives at ss
 islice  vdd     vbn_slice 230u
 xmslice vbn_slice vbn_slice 0   0       sg13_lv_nmos w=51u l=0.3u ng=34
 xdrvs   sp      sn      b       b_n     vbn_slice vbp   vdd     0       cml_buf

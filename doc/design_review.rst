@@ -963,8 +963,9 @@ order that builds it.
      - The cold slice rows ran tt only at 1.2 V, where divider r keeps 2.5 mV
        above its 200 mV.
      - Row slice_divides_cold_tt_low (tt, 1.08 V, -40 C).
-     - Built, missed (16.2 mV) and pending after three attempts; an rsil core
-       resistor in cml_bias divides in a probe, not laid out.
+     - Built. cml_bias R1 is 936 um of rsil, whose rise with temperature
+       offsets the core's cold fall; the row gives 329.7 mV (sign-off
+       run of 5de5ac4).
 
 
 11 Clock buffers and latch sizes

@@ -133,11 +133,24 @@ module Jetcml
       place(cell, RBA::Trans.new(dbu(x), dbu(y)), mirror_about: mirror_about)
     end
 
-    # rppd laid along x: poly from x_left to x_left + l + two heads, body from y to y + w
-    def rppd_horizontal(w, l, x_left, y, mirror_about: nil)
-      cell = pcell("rppd", { "w" => w * 1e-6, "l" => l * 1e-6, "b" => 0 })
-      anchor = x_left + l + RPPD_HEAD
+    # A kit resistor laid along x: poly from x_left to x_left + l + two heads,
+    # body from y to y + w. rppd, rhigh and rsil differ in the length of a head.
+    def resistor_horizontal(name, w, l, x_left, y, mirror_about: nil)
+      cell = pcell(name, { "w" => w * 1e-6, "l" => l * 1e-6, "b" => 0 })
+      anchor = x_left + l + RESISTOR_HEADS.fetch(name)
       place(cell, RBA::Trans.new(1, false, dbu(anchor), dbu(y)), mirror_about: mirror_about)
+    end
+
+    def rppd_horizontal(w, l, x_left, y, mirror_about: nil)
+      resistor_horizontal("rppd", w, l, x_left, y, mirror_about: mirror_about)
+    end
+
+    def rhigh_horizontal(w, l, x_left, y, mirror_about: nil)
+      resistor_horizontal("rhigh", w, l, x_left, y, mirror_about: mirror_about)
+    end
+
+    def rsil_horizontal(w, l, x_left, y, mirror_about: nil)
+      resistor_horizontal("rsil", w, l, x_left, y, mirror_about: mirror_about)
     end
 
     # gate contact with its poly pad and Metal1 cover
@@ -154,20 +167,6 @@ module Jetcml
       land = VIA_SIZE + 2 * 0.05
       centred_box(:metal1, x, y, land, land) if metal1
       centred_box(:metal2, x, y, land, land) if metal2
-    end
-
-    # rhigh laid along x, drawn like rppd_horizontal
-    def rhigh_horizontal(w, l, x_left, y, mirror_about: nil)
-      cell = pcell("rhigh", { "w" => w * 1e-6, "l" => l * 1e-6, "b" => 0 })
-      anchor = x_left + l + RHIGH_HEAD
-      place(cell, RBA::Trans.new(1, false, dbu(anchor), dbu(y)), mirror_about: mirror_about)
-    end
-
-    # rsil laid along x, drawn like rppd_horizontal
-    def rsil_horizontal(w, l, x_left, y)
-      cell = pcell("rsil", { "w" => w * 1e-6, "l" => l * 1e-6, "b" => 0 })
-      anchor = x_left + l + RSIL_HEAD
-      place(cell, RBA::Trans.new(1, false, dbu(anchor), dbu(y)))
     end
 
     # take a box out of what the top cell holds on one layer, template shapes included
@@ -250,5 +249,6 @@ module Jetcml
   RPPD_HEAD  = 0.43
   RHIGH_HEAD = 0.43
   RSIL_HEAD  = 0.35
+  RESISTOR_HEADS = { "rppd" => RPPD_HEAD, "rhigh" => RHIGH_HEAD, "rsil" => RSIL_HEAD }
 
 end
