@@ -104,6 +104,9 @@ case and the slice its second clock buffer at run 404223f.
    * - 95e244e
      - 2882
      - 1194
+   * - fa97ef9
+     - 3194
+     - 1305
 
 At run 1bc5e68 the fmax runs of the latch check leave out the hold case,
 which they had run four more times a latch at b49545b. Run d921f5d adds
@@ -114,7 +117,9 @@ architecture, section 10. Run 95e244e adds a fifth slice run at -40 C and
 the divider from its slave start, and ended within the 60 minutes under
 ``taskset -c 0,1`` beside the 6-core run and a second 6-core run of 4bcb563,
 which took 1227 s. It still passes the 35 min of the first part of the
-budget; that miss is listed in signoff/pending.
+budget; that miss is listed in signoff/pending. Run fa97ef9 holds the wider
+cml_bias (263.04 um, with its rsil core resistor) and so the wider slice, and
+ended in 3194 s under ``taskset -c 0,1`` beside the 6-core run.
 
 
 3 Budget
@@ -123,7 +128,7 @@ budget; that miss is listed in signoff/pending.
 The budget of the architecture is given below beside the measured time on 2
 cores. The supply study and the routed block are not built yet. The first part
 has run over its 35 min since the hold case and the second clock buffer of the
-slice came in at run 404223f, by 13.0 min at run 95e244e (the whole
+slice came in at run 404223f, by 18.2 min at run fa97ef9 (the whole
 ``bash .ci/run`` beside a 6-core run). That miss is listed in signoff/pending.
 
 .. list-table::
@@ -136,7 +141,7 @@ slice came in at run 404223f, by 13.0 min at run 95e244e (the whole
    * - Set-up, layouts, LEF, extraction, tables and Liberty at tt and ss,
        signoff run, pytest
      - 35 min
-     - 48.0 min (run 95e244e, whole run)
+     - 53.2 min (run fa97ef9, whole run)
    * - Supply study, tt and ss, one ngspice session each, side by side
      - 20 min
      - not built; in a trial of benches/supply.sp before its commit (run
