@@ -376,6 +376,14 @@ def test_branching_resistor_net_fails():
         check._segments(found, "a", "b", "chain")
 
 
+def test_core_resistor_is_the_rsil_chain():
+    found = char.netlist.devices(CDL.read_text(), str(CDL), "cml_bias")
+    assert check._segments(found, "ns", "vss", "cdl", check.CORE_MODEL) == [(0.5e-6, 117e-6, 0)] * 8
+    # R1 holds no rppd, so a check that looked for it would find no path
+    with pytest.raises(CharError, match="meets 0 rppd pieces"):
+        check._segments(found, "ns", "vss", "cdl", "rppd")
+
+
 def test_schematic_ratios():
     found = char.netlist.devices(CDL.read_text(), str(CDL), "cml_bias")
     core = check._aspect(found, "sg13_lv_nmos", "ng", ("ng", "vss"), "cdl")
