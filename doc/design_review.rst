@@ -561,8 +561,8 @@ each latch above is no longer the cell as built.
 cml_bias follows the jetcml architecture, section 3.4, with four changes that
 the bias rows forced. Each was chosen from schematic probes made while sizing
 the cell, with its benches and the sizes changed. Those probes are not kept
-in the repository. The figures of the cell as built come from
-tables/cml_bias.csv, extracted, and name their run.
+in the repository. The figures are those of the extracted cell at run
+a7732cd, whose R1 was rppd; row T6 gives the rsil R1 that replaced it.
 
 * MN2 is cascoded. A plain beta multiplier with 1 or 2 um NMOS and a 1 um
   PMOS mirror moved the unit tail current by 5.2 to 6.2% for VDD at +10% or
