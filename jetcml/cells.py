@@ -64,6 +64,7 @@ class Cell:
     transfer_axes: tuple = ()
     transfer_sweep: tuple = ()
     kit_netlists: tuple = ()
+    more_benches: tuple = ()
 
     @property
     def figures(self):
@@ -156,6 +157,15 @@ def read_sweep(table, where):
     return start, stop, step
 
 
+def read_more_benches(data, where):
+    """Other sign-off benches whose rows judge the cell, beside signoff_bench."""
+    benches = field(data, "more_benches", where, list, default=[])
+    if not all(isinstance(bench, str) and bench.strip() for bench in benches) \
+            or len(set(benches)) != len(benches) or data.get("signoff_bench") in benches:
+        raise CellFileError(f"{where}: more_benches is garbled")
+    return tuple(benches)
+
+
 def read_kit(table, where):
     place = f"{where} [kit]"
     cells = field(table, "cells", place, list)
@@ -200,4 +210,5 @@ def load(cell, root="."):
         if transfer else (),
         transfer_sweep=read_sweep(transfer, place) if transfer else (),
         kit_netlists=read_kit_netlists(data, where),
+        more_benches=read_more_benches(data, where),
     )

@@ -439,6 +439,14 @@ def signoff_items(cell, data, path):
     return rows
 
 
+def bench_words(entry):
+    """'bench NAME', or 'benches NAME and NAME' where the cell has more benches."""
+    names = (entry.signoff_bench,) + tuple(getattr(entry, "more_benches", ()))
+    if len(names) == 1:
+        return f"bench {names[0]}"
+    return f"benches {', '.join(names[:-1])} and {names[-1]}"
+
+
 def spec_rows(entry, limits_path, data, report_path, config_path=None):
     """Rows of the cell's bench: the specification's, then the project's own."""
     path = Path(limits_path)
@@ -447,11 +455,12 @@ def spec_rows(entry, limits_path, data, report_path, config_path=None):
     if config_path is not None:
         own = char.read_toml(config_path, "sign-off configuration", DatasheetError).get("spec", [])
     bench = entry.signoff_bench
+    benches = (bench,) + tuple(getattr(entry, "more_benches", ()))
     labels = {figure.name for figure in entry.figures}
     rows = []
     for spec in specs + own:
         bench_name, _, figure = spec.get("figure", "").partition(".")
-        if bench_name != bench:
+        if bench_name not in benches:
             continue
         name = spec["name"]
         # A figure that the bench prints once for each case is held in the
@@ -471,10 +480,13 @@ def spec_rows(entry, limits_path, data, report_path, config_path=None):
                      "value": value, "met": low <= value <= high,
                      "stretch": bool(spec.get("stretch", False)), "own": spec in own,
                      "out_of_reach": bool(spec.get("out_of_reach"))})
+    empty = [name for name in benches[1:] if not any(row["figure"].startswith(f"{name}.") for row in rows)]
+    if empty:
+        raise DatasheetError(f"no spec row judges the bench {empty[0]} of the cell's more_benches")
     # A bench that signoff runs must hold rows; a bench of the project's alone has none.
     if not rows and config_path is not None:
-        benches = char.read_toml(config_path, "sign-off configuration", DatasheetError).get("bench", [])
-        if any(entry.get("name") == bench for entry in benches):
+        configured = char.read_toml(config_path, "sign-off configuration", DatasheetError).get("bench", [])
+        if any(item.get("name") == bench for item in configured):
             raise DatasheetError(f"limits file {path} has no spec row of bench {bench}")
     elif not rows:
         raise DatasheetError(f"limits file {path} has no spec row of bench {bench}")
@@ -1037,7 +1049,7 @@ def render(cell, transfer, root=".", table_path=None, report_path=REPORT, limits
         source=escape(source),
         limits=limits,
         config=config,
-        bench=entry.signoff_bench,
+        bench=bench_words(entry),
         run=escape(run),
     )
     return number_sections(page).rstrip("\n") + "\n"

@@ -73,6 +73,20 @@ def test_garbled_cell_file_fails(tmp_path):
         cells.load("cml_buf", root)
 
 
+@pytest.mark.parametrize("more", ['more_benches = "slice_powerup"', 'more_benches = ["a", "a"]',
+                                  'more_benches = ["buf"]', 'more_benches = [""]', 'more_benches = [1]'])
+def test_garbled_more_benches_fail(tmp_path, more):
+    root = cell_tree(tmp_path, 'signoff_bench = "buf"', f'signoff_bench = "buf"\n{more}')
+    with pytest.raises(CharError, match="more_benches"):
+        cells.load("cml_buf", root)
+
+
+def test_more_benches_are_read(tmp_path):
+    root = cell_tree(tmp_path, 'signoff_bench = "buf"', 'signoff_bench = "buf"\nmore_benches = ["buf_start"]')
+    assert cells.load("cml_buf", root).more_benches == ("buf_start",)
+    assert cells.load("cml_buf", cell_tree(tmp_path / "plain", "", "")).more_benches == ()
+
+
 def test_bench_without_figures_fails(tmp_path):
     root = cell_tree(tmp_path, """figures = [
     { name = "cin_ff", label = "Input capacitance of A", unit = "fF" },

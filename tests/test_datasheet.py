@@ -826,6 +826,39 @@ def test_row_figure_held_once_a_case_is_known(tmp_path, names, known):
             datasheet.spec_rows(case_entry(*names), limits, data, "report.json")
 
 
+# ------------------------------------------------------------------ more benches of a cell
+def slice_entry(*more):
+    figure = types.SimpleNamespace(name="divide_mv")
+    return types.SimpleNamespace(signoff_bench="slice", more_benches=more, figures=[figure])
+
+
+SLICE_LIMITS = ('kit = "ihp-sg13g2"\n[[spec]]\nname = "slice_divides"\nfigure = "slice.divide_mv"\nmin = 200\n'
+                '[[spec]]\nname = "slice_powers_up"\nfigure = "slice_powerup.divide_mv"\nmin = 200\n')
+SLICE_DATA = {"figures": {"spec.slice_divides": 250.0, "spec.slice_powers_up": 120.0}}
+
+
+def test_rows_of_more_benches_are_the_cell_s(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(SLICE_LIMITS)
+    rows = datasheet.spec_rows(slice_entry("slice_powerup"), limits, SLICE_DATA, "report.json")
+    assert [(row["name"], row["met"]) for row in rows] == [("slice_divides", True), ("slice_powers_up", False)]
+    rows = datasheet.spec_rows(slice_entry(), limits, SLICE_DATA, "report.json")
+    assert [row["name"] for row in rows] == ["slice_divides"]
+
+
+def test_more_bench_without_rows_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(SLICE_LIMITS)
+    with pytest.raises(DatasheetError, match="bench slice_start of the cell's more_benches"):
+        datasheet.spec_rows(slice_entry("slice_start"), limits, SLICE_DATA, "report.json")
+
+
+def test_bench_words_name_every_bench():
+    assert datasheet.bench_words(slice_entry()) == "bench slice"
+    assert datasheet.bench_words(slice_entry("slice_powerup")) == "benches slice and slice_powerup"
+    assert datasheet.bench_words(slice_entry("a", "b")) == "benches slice, a and b"
+
+
 def test_cell_without_outputs_shows_the_logic_note():
     data = {"checks": {check: {"items": [{"name": "cml_tap", "status": "pass", "text": ""}]}
                        for check in datasheet.CELL_CHECKS + datasheet.LIBRARY_CHECKS}}

@@ -40,7 +40,7 @@ FIGURES = {"jetcml_slice.area_um2": 2407.68, "spec.slice_swing_r": 15.332,
            "spec.slice_swing_p": 34.4137, "spec.slice_tail_margin": 51.744,
            "spec.slice_divides_cold_tt": 208.7, "spec.slice_divides_cold_ss": 0.0,
            "spec.slice_divides_cold_tt_low": 0.0,
-           "spec.slice_balance_margin": 98.08}
+           "spec.slice_balance_margin": 98.08, "spec.slice_divides_powerup": 0.0}
 ITEMS = {
     "drc":      [("jetcml_slice", "pass", "no violation")],
     "lvs":      [("jetcml_slice", "pass", "91 devices and 32 ports match")],
@@ -203,6 +203,8 @@ def test_block_page_gives_spec_and_signoff(tree):
     page = render(tree)
     spec = section(page, "6 Specification")
     assert "``slice_swing_r``" in spec and "``slice_tail_margin``" in spec
+    assert "The rows of benches slice and slice_powerup in" in spec
+    assert "   * - ``slice_divides_powerup`` (project)\n     - ``slice_powerup.divide_mv``" in spec
     signoff = section(page, "7 Sign-off")
     assert "   * - logic\n     - ``jetcml_slice/bench``\n     - fail" in signoff
 
