@@ -376,12 +376,27 @@ def test_branching_resistor_net_fails():
         check._segments(found, "a", "b", "chain")
 
 
-def test_core_resistor_is_the_rsil_chain():
+def test_core_resistor_is_the_rsil_and_rppd_chain():
     found = char.netlist.devices(CDL.read_text(), str(CDL), "cml_bias")
-    assert check._segments(found, "ns", "vss", "cdl", check.CORE_MODEL) == [(0.5e-6, 117e-6, 0)] * 8
-    # R1 holds no rppd, so a check that looked for it would find no path
-    with pytest.raises(CharError, match="meets 0 rppd pieces"):
-        check._segments(found, "ns", "vss", "cdl", "rppd")
+    chain = check._walk(found, "ns", "vss", "cdl", check.CORE_MODELS)
+    assert [piece[0] for piece in chain] == ["rsil"] * 8 + ["rppd"]
+    assert [piece[1] for piece in chain] == pytest.approx([0.5e-6] * 9)
+    assert [piece[2] for piece in chain] == pytest.approx([87.75e-6] * 8 + [5.89e-6])
+    # R1 is not of one model, so a walk on rsil alone stops at the rppd piece
+    with pytest.raises(CharError, match="meets 0 rsil pieces"):
+        check._segments(found, "ns", "vss", "cdl", "rsil")
+
+
+def test_mixed_chain_keeps_each_piece_s_model():
+    text = ("* chain\n.subckt cell A B\nXR1 A N1 VSS rsil w=0.5u l=20u b=0\n"
+            "XR2 N1 B VSS rppd w=0.5u l=2u b=0\n.ends\n")
+    found = char.netlist.devices(text, "chain", "cell")
+    forward = check._walk(found, "a", "b", "chain", ("rsil", "rppd"))
+    assert [piece[0] for piece in forward] == ["rsil", "rppd"]
+    assert [piece[2] for piece in forward] == pytest.approx([20e-6, 2e-6])
+    backward = check._walk(found, "b", "a", "chain", ("rppd", "rsil"))
+    assert [piece[0] for piece in backward] == ["rppd", "rsil"]
+    assert [piece[2] for piece in backward] == pytest.approx([2e-6, 20e-6])
 
 
 def test_schematic_ratios():

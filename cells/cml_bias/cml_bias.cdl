@@ -5,18 +5,19 @@
 .SUBCKT cml_bias VBN VBP VDD VSS
 *.PININFO VBN:O VBP:O VDD:B VSS:B
 
-* beta multiplier, K = 4, MN2 cascoded, R1 eight rsil segments in series
+* beta multiplier, K = 4, MN2 cascoded, R1 eight rsil segments and an rppd one in series
 XMN1  NG    NG    VSS   VSS   sg13_lv_nmos w=1u l=1u ng=1
 XMN2  Y     NG    NS    VSS   sg13_lv_nmos w=4u l=1u ng=4
 XMN2C PG    VC    Y     VSS   sg13_lv_nmos w=4u l=0.5u ng=4
-XR1A  NS    NR1   VSS   rsil w=0.5u l=117u b=0
-XR1B  NR1   NR2   VSS   rsil w=0.5u l=117u b=0
-XR1C  NR2   NR3   VSS   rsil w=0.5u l=117u b=0
-XR1D  NR3   NR4   VSS   rsil w=0.5u l=117u b=0
-XR1E  NR4   NR5   VSS   rsil w=0.5u l=117u b=0
-XR1F  NR5   NR6   VSS   rsil w=0.5u l=117u b=0
-XR1G  NR6   NR7   VSS   rsil w=0.5u l=117u b=0
-XR1H  NR7   VSS   VSS   rsil w=0.5u l=117u b=0
+XR1A  NS    NR1   VSS   rsil w=0.5u l=87.75u b=0
+XR1B  NR1   NR2   VSS   rsil w=0.5u l=87.75u b=0
+XR1C  NR2   NR3   VSS   rsil w=0.5u l=87.75u b=0
+XR1D  NR3   NR4   VSS   rsil w=0.5u l=87.75u b=0
+XR1E  NR4   NR5   VSS   rsil w=0.5u l=87.75u b=0
+XR1F  NR5   NR6   VSS   rsil w=0.5u l=87.75u b=0
+XR1G  NR6   NR7   VSS   rsil w=0.5u l=87.75u b=0
+XR1H  NR7   NR8   VSS   rsil w=0.5u l=87.75u b=0
+XR1R  NR8   VSS   VSS   rppd w=0.5u l=5.89u b=0
 XMP3  PG    PG    VDD   VDD   sg13_lv_pmos w=9u l=1.5u ng=5
 XMP4  NG    PG    VDD   VDD   sg13_lv_pmos w=9u l=1.5u ng=5
 

@@ -39,12 +39,18 @@ R2_L        = 50.0
 RES_W       = 0.5
 
 # ------------------------------------------------------------------ core resistor
-# R1 is eight rsil segments in series, four rows in each band on the
-# substrate, with the NWell taken out around them but for the ntap strip. The
-# rows of a band are Gat.b apart, the lowest EXTB.c above the pSD of the ptap
-# strip and the highest EXTB.c below the one at the top. The first row sits
-# further right, so that its head can climb past the others to NS.
-R1_SEG_L    = 117.0
+# R1 is eight rsil segments and one rppd segment in series, on the substrate
+# with the NWell taken out around them but for the ntap strip. The rsil rows
+# lie four in each band, Gat.b apart, the lowest EXTB.c above the pSD of the
+# ptap strip and the highest EXTB.c below the one at the top. The first row
+# sits further right, so that its head can climb past the others to NS. The
+# rppd segment ends the last row and takes R1 to the top VSS rail. rsil rises
+# with temperature much faster than rppd, so the rppd share of R1 sets how
+# the core current follows temperature.
+R1_SEG_L    = 87.75
+R1_RPPD_L   = 5.89
+R1_RPPD_GAP = 2.0              # from the last rsil head to the rppd segment
+R1_RPPD_Y   = 6.37             # its EXTBlock EXTB.c below the pSD at the top
 R1_X        = 1.20
 R1_SHIFT    = 0.50
 R1_LOW      = [0.67, 1.35, 2.03, 2.71]
@@ -397,7 +403,8 @@ cell.regions_to(xmd, 1, VBN_Y)
 # ------------------------------------------------------------------ core resistor
 # NS runs on L4 to the first row's right head, which climbs to it; the rows
 # then turn at alternate ends, the fourth crosses the VDD rail on Metal2 to
-# the fifth, and the last ends on the top VSS rail.
+# the fifth, and the last runs on into the rppd segment, which ends on the top
+# VSS rail.
 rows = R1_LOW + R1_HIGH
 lefts = rows.each_with_index.map { |_, k| k.zero? ? R1_X + R1_SHIFT : R1_X }
 rows.zip(lefts).each { |y, x| cell.rsil_horizontal(RES_W, R1_SEG_L, x, y) }
@@ -417,7 +424,11 @@ cross_x = head_r.call(3) + 0.13
 cross = [rows[3] + 0.25, rows[4] + 0.25]
 cross.each { |y| cell.landing(cross_x, y) }
 cell.box(:metal2, cross_x - 0.145, cross[0] - ROW / 2, cross_x + 0.145, cross[1] + ROW / 2)
-cell.box(:metal1, head_r.call(7), rows[7] + 0.02, head_r.call(7) + 0.26, CELL_HEIGHT)
+rppd_x = head_r.call(7) + 0.26 + R1_RPPD_GAP
+rppd_r = rppd_x + R1_RPPD_L + 2 * RPPD_HEAD - 0.28
+cell.rppd_horizontal(RES_W, R1_RPPD_L, rppd_x, R1_RPPD_Y)
+cell.box(:metal1, head_r.call(7), R1_RPPD_Y + 0.02, rppd_x + 0.28, rows[7] + 0.48)
+cell.box(:metal1, rppd_r, R1_RPPD_Y + 0.02, rppd_r + 0.26, CELL_HEIGHT)
 cell.clear(:nwell, R1_NWELL[0], NWELL_BOTTOM, xmrt.x - 0.80, NWELL_CUT)
 cell.clear(:nwell, R1_NWELL[0], R1_NWELL[1], xmrt.x - 0.80, NWELL_TOP)
 

@@ -3,8 +3,8 @@
 # ==============================================================================
 
 from ..netlist import devices
-from .bias import (BIAS, BIAS_STEP, BIAS_TABLE, BIAS_WINDOWS, CORE_MODEL, DAMPING_LIMIT, DAMPING_STEPS,
-                   K_FACTOR, OVERSHOOT_BAND, BiasInputs, _aspect, _device_size, _segments,
+from .bias import (BIAS, BIAS_STEP, BIAS_TABLE, BIAS_WINDOWS, CORE_MODELS, DAMPING_LIMIT, DAMPING_STEPS,
+                   K_FACTOR, OVERSHOOT_BAND, BiasInputs, _aspect, _device_size, _segments, _walk,
                    beta_multiplier_current, bias_check, bias_corner, bias_inputs, damping,
                    open_loop_deck, overshoot_row, pmos_deck, replica_deck, step_decay,
                    step_overshoot, two_pole_margin, two_pole_overshoot)

@@ -42,7 +42,7 @@ BIAS            = "cml_bias"
 BIAS_TABLE      = f"tables/{BIAS}.csv"
 BIAS_STEP       = "benches/bias_step.sp"
 K_FACTOR        = 4
-CORE_MODEL      = "rsil"     # R1, the core resistor
+CORE_MODELS     = ("rsil", "rppd")     # R1, the core resistor, of both
 OVERSHOOT_BAND  = 20.0   # percentage points around the two-pole overshoot of the phase margin
 DAMPING_STEPS   = 60
 DAMPING_LIMIT   = 4.0
@@ -129,9 +129,10 @@ def overshoot_row(corner, margin_deg, measured_pct, band=OVERSHOOT_BAND):
 
 
 # ------------------------------------------------------------------ netlist
-def _segments(found, start, end, where, model=LOAD_MODEL):
-    """Resistor pieces in series from net start to net end, as (w, l, bends)."""
-    pieces = [device for device in found if device.model == model and len(device.nodes) >= 2]
+def _walk(found, start, end, where, models):
+    """Resistor pieces of these models in series from net start to net end, as (model, w, l, bends)."""
+    pieces = [device for device in found if device.model in models and len(device.nodes) >= 2]
+    kinds = " or ".join(models)
     path, net, used = [], start, set()
     for _ in range(len(pieces) + 1):
         if net == end:
@@ -139,15 +140,20 @@ def _segments(found, start, end, where, model=LOAD_MODEL):
         touching = [device for device in pieces if device.name not in used
                     and net in (device.nodes[0].lower(), device.nodes[1].lower())]
         if len(touching) != 1:
-            raise CheckError(f"{where}: net {net.upper()} meets {len(touching)} {model} pieces "
+            raise CheckError(f"{where}: net {net.upper()} meets {len(touching)} {kinds} pieces "
                              f"on the way to {end.upper()}, not one")
         device = touching[0]
         used.add(device.name)
         bends = int(spice_number(device.params.get("b", "0"), f"{where}: {device.name} b"))
-        path.append((size(device, "w", where), size(device, "l", where), bends))
+        path.append((device.model, size(device, "w", where), size(device, "l", where), bends))
         ends = [device.nodes[0].lower(), device.nodes[1].lower()]
         net = ends[1] if ends[0] == net else ends[0]
-    raise CheckError(f"{where}: no {model} path from {start.upper()} to {end.upper()}")
+    raise CheckError(f"{where}: no {kinds} path from {start.upper()} to {end.upper()}")
+
+
+def _segments(found, start, end, where, model=LOAD_MODEL):
+    """Resistor pieces of one model in series from net start to net end, as (w, l, bends)."""
+    return [piece[1:] for piece in _walk(found, start, end, where, (model,))]
 
 
 def _aspect(found, model, gate, ends, where):
@@ -210,7 +216,7 @@ def bias_inputs(table, corner_names, netlist):
     output = _aspect(found, MOS_MODEL, "ng", ("y5", "vss"), where) / core
     return BiasInputs(
         netlist=netlist, rows=rows,
-        resistor=_segments(found, "ns", "vss", where, CORE_MODEL),
+        resistor=_walk(found, "ns", "vss", where, CORE_MODELS),
         divider=_segments(found, "vdd", "vss", where, "rhigh"),
         k=_aspect(found, MOS_MODEL, "ng", ("y", "ns"), where) / core,
         mirror=output * _aspect(found, pmos, "pd", ("vbn", "vdd"), where)
@@ -278,16 +284,16 @@ def bias_corner(inputs, corner, workroot):
     work = Path(workroot) / BIAS / corner.name
     vdd = row["vdd_v"]
 
-    def resistance(pieces, model, name):
+    def resistance(pieces, name):
         total = 0.0
-        for index, piece in enumerate(pieces):
-            log = run_deck(load_deck(corner, piece, model), work / f"{name}_{index}")
+        for index, (model, *piece) in enumerate(pieces):
+            log = run_deck(load_deck(corner, tuple(piece), model), work / f"{name}_{index}")
             total += LOAD_TEST_V / parse_figures(log, ["load_a"])["load_a"]
         return total
 
     core = beta_multiplier_current(inputs.k, row["core_gm_us"] * 1e-6, row["core_ua"] * 1e-6,
-                                   resistance(inputs.resistor, CORE_MODEL, "r1"))
-    divider_a = vdd / resistance(inputs.divider, "rhigh", "divider")
+                                   resistance(inputs.resistor, "r1"))
+    divider_a = vdd / resistance([("rhigh",) + piece for piece in inputs.divider], "divider")
 
     # branch currents: three core branches, the output mirror, its PMOS pair and
     # diode, the replica, the amplifier, the divider and the start-up branch

@@ -21,7 +21,7 @@ models with specify blocks, whose delays come from the typical Liberty file, are
 | cml_buf     | differential buffer, rppd loads, unit tail            | 51 sites, 24.48 x 7.56 um |
 | cml_latch_r | latch, track and regeneration pairs on a clock pair, rppd loads (rival A) | 80 sites, 38.40 x 7.56 um |
 | cml_latch_p | latch as cml_latch_r with PMOS loads on VBP (rival B) | 68 sites, 32.64 x 7.56 um |
-| cml_bias    | constant-gm bias with an rsil core resistor, start-up and VBP replica, drives VBN and VBP | 548 sites, 263.04 x 7.56 um |
+| cml_bias    | constant-gm bias with an rsil and rppd core resistor, start-up and VBP replica, drives VBN and VBP | 548 sites, 263.04 x 7.56 um |
 | cml_tap     | row end with VBN and VBP decoupling                   | 16 sites, 7.68 x 7.56 um  |
 | cml2cmos    | CML pair to full-swing CMOS: mirror amplifier on three unit tails and an inverter | 149 sites, 71.52 x 7.56 um |
 | jetcml_slice | block of one row: cml_tap, cml_bias, two cml_latch_r, two cml_buf, two cml_latch_p, cml_tap | 469.44 x 7.56 um |
