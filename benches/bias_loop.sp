@@ -24,6 +24,12 @@ vinject vinject 0       dc 0 ac 1
 
 .nodeset v(xdut.ng) = 0.45 v(xdut.pg) = {vdd - 0.55} v(xdut.vc) = 0.6
 
+* The break's admittances span some twenty decades, and at the sparse
+* solver's default relative pivot threshold of 1e-3 the ac solution of the
+* extracted cell at tt came out as noise above 40 kHz. A threshold of 1e-2
+* pivots on larger entries; where both solved, they agree.
+.option pivrel=1e-2
+
 .control
 set noaskquit
 
