@@ -562,7 +562,7 @@ cml_bias follows the jetcml architecture, section 3.4, with four changes that
 the bias rows forced. Each was chosen from schematic probes made while sizing
 the cell, with its benches and the sizes changed. Those probes are not kept
 in the repository. The figures are those of the extracted cell at run
-a7732cd, whose R1 was rppd; row T6 gives the rsil R1 that replaced it.
+a7732cd, whose R1 was rppd; rows T6 and T7 give the R1 that replaced it.
 
 * MN2 is cascoded. A plain beta multiplier with 1 or 2 um NMOS and a 1 um
   PMOS mirror moved the unit tail current by 5.2 to 6.2% for VDD at +10% or
@@ -963,9 +963,15 @@ order that builds it.
      - The cold slice rows ran tt only at 1.2 V, where divider r keeps 2.5 mV
        above its 200 mV.
      - Row slice_divides_cold_tt_low (tt, 1.08 V, -40 C).
-     - Built. cml_bias R1 is 936 um of rsil, whose rise with temperature
-       offsets the core's cold fall; the row gives 329.7 mV (sign-off
-       run of 5de5ac4).
+     - Built. cml_bias R1 is mostly rsil, whose rise with temperature
+       offsets the core's cold fall; the row gives 316.4 mV (sign-off
+       run of 28914a2).
+   * - T7
+     - After power-up with the clock running, divider r rested in a small
+       state at ss, 1.08 V, 125 C.
+     - Row slice_divides_powerup.
+     - Built. An rppd quarter of R1 raises that corner's current; 291.7 mV
+       (sign-off run of 28914a2).
 
 
 11 Clock buffers and latch sizes

@@ -222,8 +222,8 @@ holds one (51 sites for cml_buf).
 
 The tail must keep at least 100 mV of Vds above its saturation voltage at a
 data crossing, at ss, on 230 uA, and with the swing of a slow-corner neighbour
-(jetcml architecture, section 3.2). cml_bias gives 163.5 uA there
-(tables/cml_bias.csv, run 5de5ac4). The first
+(jetcml architecture, section 3.2). cml_bias gives 183.7 uA there
+(tables/cml_bias.csv, run 28914a2). The first
 unit tail, 15/0.5 um in 10 fingers, has a vdss of 281 mV at 230 uA at ss, so
 no cell on it can meet that margin. The device was therefore chosen again for
 a vdss of at most 0.18 V at 230 uA at ss, and among the devices that reach it,
