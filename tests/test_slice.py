@@ -2,6 +2,8 @@
 # test_slice.py    tail margins and probe netlist of the slice bench
 # ==============================================================================
 
+from pathlib import Path
+
 import pytest
 
 from jetcml.char import CharError
@@ -189,6 +191,49 @@ def test_margin_bench_is_set_to_the_slice_current():
     assert check.at_current(text, 187.0) == "islice_r vdd vbn_r 187u\n.param rep_current = 187u\n"
     with pytest.raises(CharError, match="no 230u"):
         check.at_current("islice vdd vbn 200u\n", 187.0)
+
+
+CUT_DECK = """* bench
+.control
+op
+set tail_margin_mv = "$&margin"
+tran 0.25p 16n
+echo "tail_margin_mv = $tail_margin_mv"
+.endc
+.end
+"""
+
+
+def test_margin_bench_is_cut_after_its_margin():
+    from jetcml.char import crosscheck as check
+
+    assert check.through_figure(CUT_DECK, "tail_margin_mv") == (
+        '* bench\n.control\nop\nset tail_margin_mv = "$&margin"\n'
+        'echo "tail_margin_mv = $tail_margin_mv"\n.endc\n.end\n')
+
+
+@pytest.mark.parametrize("text, says", [
+    (CUT_DECK.replace("set tail_margin_mv", "set margin_mv"), "0 times"),
+    (CUT_DECK.replace("op\n", 'op\nset tail_margin_mv = "0"\n'), "2 times"),
+    (CUT_DECK.replace(".control\n", ""), "outside its one control block"),
+    ("* bench\n" + 'set tail_margin_mv = "1"\n' + CUT_DECK.replace('set tail_margin_mv = "$&margin"\n', ""),
+     "outside its one control block"),
+])
+def test_margin_bench_without_one_margin_line_fails(text, says):
+    from jetcml.char import crosscheck as check
+
+    with pytest.raises(CharError, match=says):
+        check.through_figure(text, "tail_margin_mv")
+
+
+def test_committed_buffer_bench_is_cut_before_its_transients():
+    from jetcml.char import crosscheck as check
+
+    assert check.CUT_AFTER_MARGIN == ("benches/buf.sp",)
+    text = Path("benches/buf.sp").read_text()
+    cut = check.through_figure(text, "tail_margin_mv")
+    assert "tran" not in cut.split(".control", 1)[1] and "ac lin" not in cut
+    assert cut.count("\nop\n") == 2 and cut.endswith('echo "tail_margin_mv = $tail_margin_mv"\n.endc\n.end\n')
 
 
 @pytest.mark.parametrize("own, passes", [(264.0, True), (2 * 265.0, False), (265.0 / 2, False)])

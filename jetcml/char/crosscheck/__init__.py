@@ -21,9 +21,10 @@ from .latch import (BUFFER, FMAX_ABOVE, HOLD_CASE, LATCH_WINDOWS, LATCHES, SEARC
                     divider_step, fmax_rows, latch_check, latch_corner, single_step, without_hold)
 from .report import (COLUMNS, PENDING, bound, csv_line, describe, kept_lines, listed_misses,
                      miss_key, write_report)
-from .slice import (CLOCK_NETS, MARGIN_BENCHES, SLICE, SLICE_BIAS, SLICE_CURRENT, SLICE_TAILS,
-                    SLICE_WINDOWS, at_current, capacitance_deck, clock_edge_estimate, clock_edge_rows,
-                    clock_net, net_parts, slice_current_rows, slice_check)
+from .slice import (CLOCK_NETS, CUT_AFTER_MARGIN, MARGIN_BENCHES, SLICE, SLICE_BIAS, SLICE_CURRENT,
+                    SLICE_TAILS, SLICE_WINDOWS, at_current, capacitance_deck, clock_edge_estimate,
+                    clock_edge_rows, clock_net, net_parts, slice_current_rows, slice_check,
+                    through_figure)
 from .tap import TAP, TAP_DEVICES, TAP_WINDOWS, gate_deck, tap_check
 
 

@@ -42,6 +42,9 @@ SLICE_TAILS = {
 # slice figure: the same figure in the table of cml_bias
 SLICE_BIAS = {"bias_ua": "supply_ua", "vbn_v": "vbn_v", "vbp_v": "vbp_v"}
 SLICE_CURRENT = "230u"     # the slice current of the cells' own margin benches
+# Margin benches that go on after their margin (buf.sp: gain, swing, delay and
+# the toggle search, most of its time); only their margin is run here.
+CUT_AFTER_MARGIN = ("benches/buf.sp",)
 # tail of the slice: its cell's margin bench, netlists, printed figure, table current, tails
 MARGIN_BENCHES = {
     "xclkr_tail": ("benches/buf.sp", ["cml_buf"], "tail_margin_mv", "buf_ua", 2),
@@ -178,6 +181,21 @@ def at_current(text, current_ua):
     return text.replace(SLICE_CURRENT, f"{current_ua:.6g}u")
 
 
+def through_figure(text, figure):
+    """The deck's control block cut after the one line that sets figure, which it then prints."""
+    lines = text.splitlines()
+    sets = [index for index, line in enumerate(lines)
+            if re.match(rf"^\s*set\s+{re.escape(figure)}\s*=", line)]
+    if len(sets) != 1:
+        raise CheckError(f"the margin bench sets {figure} {len(sets)} times, not once")
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(starts) != 1 or len(ends) != 1 or not starts[0] < sets[0] < ends[0]:
+        raise CheckError(f"the margin bench sets {figure} outside its one control block")
+    kept = lines[:sets[0] + 1] + [f'echo "{figure} = ${figure}"', ".endc", ".end"]
+    return "\n".join(kept) + "\n"
+
+
 def slice_current_rows(corner, row, bias_row, unit_ua):
     """Slice currents against unit tails at their drains, bias figures against cml_bias."""
     found = []
@@ -217,6 +235,8 @@ def slice_check(table, corner_names, limits=LIMITS, workroot=WORK, bias_table=BI
         deck, cells_used, figure, current, tails = MARGIN_BENCHES[tail]
         netlists = [Path(f"build/extracted/{name}.spice") for name in cells_used]
         text = deck_text(corner, netlists[0], deck, others=netlists[1:])
+        if deck in CUT_AFTER_MARGIN:
+            text = through_figure(text, figure)
         work = Path(workroot) / SLICE / corner.name
         log = run_deck(at_current(text, row[current] / tails), work / "margin")
         own = parse_figures(log, [figure])[figure]
