@@ -107,6 +107,12 @@ case and the slice its second clock buffer at run 404223f.
    * - fa97ef9
      - 3194
      - 1305
+   * - 70cd528
+     - 3763
+     - 1639
+   * - 200e0e5
+     - 4113
+     - 1892
 
 At run 1bc5e68 the fmax runs of the latch check leave out the hold case,
 which they had run four more times a latch at b49545b. Run d921f5d adds
@@ -119,7 +125,18 @@ the divider from its slave start, and ended within the 60 minutes under
 which took 1227 s. It still passes the 35 min of the first part of the
 budget; that miss is listed in signoff/pending. Run fa97ef9 holds the wider
 cml_bias (263.04 um, with its rsil core resistor) and so the wider slice, and
-ended in 3194 s under ``taskset -c 0,1`` beside the 6-core run.
+ended in 3194 s under ``taskset -c 0,1`` beside the 6-core run. Run 70cd528
+adds the power-up run of the slice (bench slice_powerup, one run at ss) and
+passed the 60 minutes under ``taskset -c 0,1``: the power-up run was the last
+that signoff started and ran alone for 392 s at the end of the sign-off run,
+and the slice cross-check ran the whole of benches/buf.sp at tt and ss for
+the one margin that it reads. Run 200e0e5 places the power-up row first of
+the project's rows and cuts buf.sp after its margin in that cross-check, but
+its 2-core run took longer still, 4113 s: the run beside it loaded the machine
+more (the div_p runs of the sign-off run took 732 s against 372 s at
+70cd528), and signoff started the power-up run at 1716 s into its spec
+check, not at once. No 2-core run was made alone. Both runs pass the 60
+minutes; that miss is listed in signoff/pending as plan:ci:total.
 
 
 3 Budget
@@ -128,8 +145,9 @@ ended in 3194 s under ``taskset -c 0,1`` beside the 6-core run.
 The budget of the architecture is given below beside the measured time on 2
 cores. The supply study and the routed block are not built yet. The first part
 has run over its 35 min since the hold case and the second clock buffer of the
-slice came in at run 404223f, by 18.2 min at run fa97ef9 (the whole
-``bash .ci/run`` beside a 6-core run). That miss is listed in signoff/pending.
+slice came in at run 404223f, by 33.6 min at run 200e0e5 (the whole
+``bash .ci/run`` beside a 6-core run), which also passes the 60 min of the
+total. Both misses are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +159,7 @@ slice came in at run 404223f, by 18.2 min at run fa97ef9 (the whole
    * - Set-up, layouts, LEF, extraction, tables and Liberty at tt and ss,
        signoff run, pytest
      - 35 min
-     - 53.2 min (run fa97ef9, whole run)
+     - 68.6 min (run 200e0e5, whole run)
    * - Supply study, tt and ss, one ngspice session each, side by side
      - 20 min
      - not built; in a trial of benches/supply.sp before its commit (run
@@ -152,4 +170,4 @@ slice came in at run 404223f, by 18.2 min at run fa97ef9 (the whole
      - not built
    * - Total
      - 60 min
-     - 48.0 min
+     - 68.6 min (run 200e0e5)
