@@ -217,7 +217,7 @@ def bias_inputs(table, corner_names, netlist):
     return BiasInputs(
         netlist=netlist, rows=rows,
         resistor=_walk(found, "ns", "vss", where, CORE_MODELS),
-        divider=_segments(found, "vdd", "vss", where, "rhigh"),
+        divider=_walk(found, "vdd", "vss", where, ("rhigh",)),
         k=_aspect(found, MOS_MODEL, "ng", ("y", "ns"), where) / core,
         mirror=output * _aspect(found, pmos, "pd", ("vbn", "vdd"), where)
         / _aspect(found, pmos, "pd", ("pd", "vdd"), where),
@@ -293,7 +293,7 @@ def bias_corner(inputs, corner, workroot):
 
     core = beta_multiplier_current(inputs.k, row["core_gm_us"] * 1e-6, row["core_ua"] * 1e-6,
                                    resistance(inputs.resistor, "r1"))
-    divider_a = vdd / resistance([("rhigh",) + piece for piece in inputs.divider], "divider")
+    divider_a = vdd / resistance(inputs.divider, "divider")
 
     # branch currents: three core branches, the output mirror, its PMOS pair and
     # diode, the replica, the amplifier, the divider and the start-up branch
